@@ -1,0 +1,42 @@
+# okalinksense: signal-detect macro. `make test` is the project's test command (CI runs it).
+# Only a last line SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means every
+# failing item stands in signoff/pending.
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: demo test pytest signoff pending walltimes clean
+
+# The main job at the typical corner: the whole macro wakes, asserts on a 1.25 Gb/s 1010
+# pattern and deasserts when it stops (the function bench); prints the SD times.
+demo:
+	$(SIGNOFF) sim signoff/okalinksense.toml function --corner tt | \
+	  grep -E '^(assert|deassert|response|sd_|FAIL)' || \
+	  { echo "demo: the function bench printed no SD times"; exit 1; }
+
+test: pytest signoff pending walltimes
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, whole. Exit status is signoff's: OPEN and PASS are 0, FAIL is 1.
+signoff:
+	@for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  $(SIGNOFF) run $$c || exit $$?; \
+	done
+
+pending:
+	@echo "== signoff/pending (items not met or not built yet)"
+	@cat signoff/pending
+
+# Wall time of each bench run in the last sign-off (DR11), from signoff's report.
+walltimes:
+	@for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  $(PYTHON) tools/walltimes.py build/signoff/$$n/report.json || exit $$?; \
+	done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,53 @@
+okalinksense dcsign: the DC sign between V-to-I and comparator (DR1)
+* Zero input (both pins at 0.9 V through 50 ohm), active. The plan's signs require
+* V(AVGN) - V(AVGP) > 0 at every code, rising with the code (IDAC is added to AVGN, the
+* OUTMAX-gated side; a higher code is a higher threshold). Prints the difference at codes
+* 0, 16 and 31, and the mean step per code; the project's rows hold them above zero.
+.include design/okalinksense.spice
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+ibias VDD ibias 10u
+vpd pd 0 0
+vt4 t4s 0 0
+vt3 t3s 0 0
+vt2 t2s 0 0
+vt1 t1s 0 0
+vt0 t0s 0 0
+rt4 t4s t4 1k
+rt3 t3s t3 1k
+rt2 t2s t2 1k
+rt1 t1s t1 1k
+rt0 t0s t0 1k
+vinp srcp 0 0.9
+vinn srcn 0 0.9
+rsp srcp INP 50
+rsn srcn INN 50
+xdut VDD VSS INP INN ibias pd t4 t3 t2 t1 t0 SD okalinksense
+csd SD 0 20f
+
+.control
+set num_threads=1
+op
+let c0 = (v(xdut.avgn) - v(xdut.avgp))*1000
+echo "avgn_minus_avgp_code0_mv = $&c0"
+let vh = v(VDD)
+alter vt4 dc=$&vh
+op
+let c16 = (v(xdut.avgn) - v(xdut.avgp))*1000
+echo "avgn_minus_avgp_code16_mv = $&c16"
+alter vt3 dc=$&vh
+alter vt2 dc=$&vh
+alter vt1 dc=$&vh
+alter vt0 dc=$&vh
+op
+let c31 = (v(xdut.avgn) - v(xdut.avgp))*1000
+echo "avgn_minus_avgp_code31_mv = $&c31"
+let step = (c31 - c0)/31
+echo "dc_step_per_code_mv = $&step"
+let lo = (c16 - c0)/16
+let hi = (c31 - c16)/15
+echo "dc_step_low_half_mv = $&lo"
+echo "dc_step_high_half_mv = $&hi"
+.endc
+.end
