@@ -52,14 +52,12 @@ tran 0.5n 14.3u 0 2n
 let vh = 0.5*v(vdd)[0]
 let vd = v(avgp) - v(avgn)
 let icomp = -i(vddc)
-set ok = 1
 
+* Power-down: SD and the comparator's current.
 let sd_pd_v = 1e30
 meas tran sd_pd_v max v(sd) from=100n to=300n
 if sd_pd_v < 1e29
   echo "sd_pd_v = $&sd_pd_v"
-else
-  set ok = 0
 end
 let ipd = 1e30
 meas tran ipd avg icomp from=100n to=300n
@@ -67,11 +65,13 @@ if ipd < 1e29
   let comp_pd_ua = ipd*1e6
   echo "comp_pd_ua = $&comp_pd_ua"
 end
+* Wake with no signal: SD must stay low.
 let sd_wake_max_v = 1e30
 meas tran sd_wake_max_v max v(sd) from=300n to=1.3u
 if sd_wake_max_v < 1e29
   echo "sd_wake_max_v = $&sd_wake_max_v"
 end
+* Active current, deasserted (idle) and asserted; comp_ua is the larger.
 let iidle = 1e30
 let ison = 1e30
 meas tran iidle avg icomp from=1.0u to=1.3u
@@ -90,21 +90,32 @@ if iidle < 1e29
   end
 end
 
+* Trip points on the slow triangle (SD must be low at its start).
+let sd_tri0 = 1e30
+meas tran sd_tri0 find v(sd) at=2.3u
 let tup = 1e30
 let tdn = 1e30
-meas tran tup when v(sd)=$&vh rise=1 from=2.3u to=14.3u
-meas tran tdn when v(sd)=$&vh fall=1 from=2.3u to=14.3u
 let trip_up_mv = 1e30
 let trip_dn_mv = 1e30
+if sd_tri0 < vh
+  meas tran tup when v(sd)=$&vh rise=1 from=2.3u to=14.3u
+  if tup < 1e29
+    meas tran tdn when v(sd)=$&vh fall=1 from=$&tup to=14.3u
+  end
+end
 if tup < 1e29
+  let vdu = 1e30
   meas tran vdu find vd at=$&tup
-  let trip_up_mv = vdu*1e3
-  echo "trip_up_mv = $&trip_up_mv"
+  if vdu < 1e29
+    let trip_up_mv = vdu*1e3
+    echo "trip_up_mv = $&trip_up_mv"
+  end
 end
 if tdn < 1e29
-  if tdn > tup
-    meas tran vdd_dn find vd at=$&tdn
-    let trip_dn_mv = vdd_dn*1e3
+  let vdn = 1e30
+  meas tran vdn find vd at=$&tdn
+  if vdn < 1e29
+    let trip_dn_mv = vdn*1e3
     echo "trip_dn_mv = $&trip_dn_mv"
   end
 end
@@ -114,28 +125,39 @@ if trip_up_mv < 1e29
     echo "window_mv = $&window_mv"
   end
 end
-* SD must rise once and fall once on the triangle (no chatter).
-let nrise = 1e30
-meas tran trise2 when v(sd)=$&vh rise=2 from=2.3u to=14.3u
-if trise2 < 1e29
-  echo "sd_chatter_at_s = $&trise2"
+* Rising edges of SD on the triangle: 1 (no chatter) or 2 (two or more).
+let trise2 = 1e30
+if tup < 1e29
+  meas tran trise2 when v(sd)=$&vh rise=2 from=2.3u to=14.3u
+  let sd_rises_triangle = 1
+  if trise2 < 1e29
+    let sd_rises_triangle = 2
+  end
+  echo "sd_rises_triangle = $&sd_rises_triangle"
 end
 
-* Run 2: the delay step, 20 mV beyond the measured upper trip.
+* Run 2: the delay step, 20 mV beyond the measured upper trip point.
 if trip_up_mv < 1e29
   let vs2 = (trip_up_mv + 20)*1e-3
-  alterparam vstep = $&vs2
+  let vtu = trip_up_mv*1e-3
+  set vs2s = "$&vs2"
+  set vtus = "$&vtu"
+  alterparam vstep = $vs2s
   reset
   tran 0.1n 1.8u 0 0.5n
   let vh2 = 0.5*v(vdd)[0]
+  let vd2 = v(avgp) - v(avgn)
   let tsd = 1e30
   meas tran tsd when v(sd)=$&vh2 rise=1 from=1.3u to=1.8u
   if tsd < 1e29
     let delay_ns = (tsd - 1.3e-6)*1e9
     echo "delay_ns = $&delay_ns"
-    let vd2 = v(avgp) - v(avgn)
     let tx = 1e30
-    meas tran tx when vd2=$&vs2 from=1.3u to=1.8u
+    meas tran tx when vd2=$vtus rise=1 from=1.3u to=1.8u
+    if tx < 1e29
+      let delay_cross_ns = (tsd - tx)*1e9
+      echo "delay_cross_ns = $&delay_cross_ns"
+    end
   end
 end
 .endc

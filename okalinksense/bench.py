@@ -1,0 +1,368 @@
+"""Command benches threshold, rate and wake: python3 -m okalinksense.bench NAME.
+
+sign-off starts a bench in the project's root once for each corner and sample, with
+SIGNOFF_HEADER (models, mismatch and seed, .temp, .param vdd), SIGNOFF_NETLIST (the leaf
+cells as the configuration simulates them), SIGNOFF_DIR (this run's folder), and
+SIGNOFF_VDD / SIGNOFF_TEMP (the corner's supply and temperature). A bench prints its
+figures as "name = number" lines on stdout, and informational lines starting with '#'.
+It exits non-zero, printing no figure it could not make, when a simulation fails or a
+measure cannot be made.
+
+One ngspice session a bench (okalinksense.ngspice): the deck is read once, so the trim
+steps and the measurement after them see one mismatch draw. The deck holds every input
+program of the bench as a PWL source in series with the others; a program is switched
+on by its delay parameter (0 on, 1 s off: an off program sits at its first value, 0 V,
+and sets no breakpoints in the run), and a ramp program is scaled by its gain parameter
+(the expected threshold in mVppd). Both change by alterparam + reset, which keeps the
+draw. TRIM levels are DC sources changed by alter (static within a run). Trim runs at
+27 C and 1.8 V on the corner's process (the header's .temp and vdd rewritten); a
+measurement at the corner's temperature sets it with `option temp` after its reset.
+
+Stimulus (architecture plan, section Benches and figures): INP and INN each through
+50 ohm from PWL sources, 80 ps 20-80 % edges, 0.9 V common mode, a 1010 pattern of A
+mVppd swings each pin by +-A/4; IBIAS 10 uA from VDD into the pin; PD and TRIM through
+1 kohm, PD with 100 ps edges; SD loaded by 20 fF; VDD from a source of value vdd.
+"""
+
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError, measure, stimulus, trim
+from .ngspice import Session, SimulationError
+
+TOP = "design/okalinksense.spice"
+TRIM_TEMP, TRIM_VDD = 27.0, 1.8
+TARGET_MVPPD = 60.0                     # trim target (architecture plan, section Trim)
+RATE_SLOW, RATE_FAST = 100e6, 1.25e9    # bit rates, 1010 pattern
+T_PD_FALL = 100e-9                      # PD source starts falling (every program)
+T_QUIET = 300e-9                        # input signal starts; SD must stay low before
+TRIM_READ = 800e-9                      # SD read 500 ns (>= 400 ns) after the signal starts
+# Threshold ramps, in units of the expected threshold E (the program's gain, mVppd):
+# fast 0 -> 0.6 E in 200 ns, slow 0.6 E -> 1.3 E, slow down 1.3 E -> 0.4 E. The slow rate
+# is 10 mVppd/us at E = 60 mVppd (1/6 E per us): the averager (tau 33 ns) lags by
+# rate x tau = 0.33 mVppd, 0.55 % of the threshold.
+RAMP_FAST_NS = 200.0
+RAMP_SLOW_PER_US = 10.0 / 60.0
+RAMP_LOW, RAMP_HIGH, RAMP_END = 0.6, 1.3, 0.4
+SETTLE = 150e-9                         # a crossing read >= 4.5 tau after a fast leg
+WAKE_MVPPD, WAKE_SPAN = 200.0, 1000e-9  # burst from PD falling, simulated 1 us
+OFF = 1.0                               # s: program delay that keeps it off
+SAVED = ["v(sd)", "v(pd)", "v(ibias)", "v(xdut.avgp)", "v(xdut.avgn)"]
+
+
+class BenchError(Exception):
+    """The bench cannot make its figures."""
+
+
+# -- environment and deck ---------------------------------------------------------------
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise BenchError("not started by sign-off: " + ", ".join(missing) + " unset")
+    env = {n: os.environ[n] for n in names}
+    try:
+        env["vdd"] = float(env["SIGNOFF_VDD"])
+        env["temp"] = float(env["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(env[key]).is_file():
+            raise BenchError(f"{key} names no file: {env[key]}")
+    env["root"] = Path.cwd().resolve()
+    if not (env["root"] / TOP).is_file():
+        raise BenchError(f"no {TOP} under {env['root']} (a bench starts in the project's root)")
+    return env
+
+
+def trim_header(text, temp=TRIM_TEMP, vdd=TRIM_VDD):
+    """The header with only its .temp line and its vdd .param rewritten."""
+    out, n_temp, n_vdd = [], 0, 0
+    for line in text.splitlines():
+        if re.match(r"(?i)^\s*\.temp\s", line):
+            line, n_temp = f".temp {temp:g}", n_temp + 1
+        elif re.match(r"(?i)^\s*\.param\s+vdd\s*=\s*\S+\s*$", line):
+            line, n_vdd = f".param vdd={vdd:g}", n_vdd + 1
+        out.append(line)
+    if n_temp != 1 or n_vdd != 1:
+        raise BenchError(f"the header has {n_temp} .temp lines and {n_vdd} '.param vdd=' lines; "
+                         "one of each was expected")
+    return "\n".join(out) + "\n"
+
+
+def core_netlist(text):
+    """Which okl_core the netlist holds: 'extracted' or 'schematic', and its comment line."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        if re.match(r"(?i)^\s*\.subckt\s+okl_core\s", line):
+            j = i - 1
+            while j >= 0 and not lines[j].strip():
+                j -= 1
+            comment = lines[j].strip() if j >= 0 and lines[j].lstrip().startswith("*") else ""
+            kind = "extracted" if re.search(r"(?i)extracted|parasitic", comment) else "schematic"
+            return kind, comment
+    raise BenchError("the netlist holds no .subckt okl_core")
+
+
+def ramp_envelope(bit_rate, rising_only):
+    """A threshold ramp for E = 1 (unit amplitude), starting at T_QUIET."""
+    legs = [(RAMP_LOW, RAMP_LOW / (RAMP_FAST_NS * 1e-3), False),
+            (RAMP_HIGH, RAMP_SLOW_PER_US, True)]
+    if not rising_only:
+        legs.append((RAMP_END, RAMP_SLOW_PER_US, True))
+    return stimulus.ramp(T_QUIET, 0.0, legs)
+
+
+class Program:
+    """One input waveform: INP's deviation from the common mode (INN's is its negative)."""
+
+    def __init__(self, name, times, dev, envelope, stop, gain=None):
+        self.name, self.times, self.dev, self.envelope = name, times, dev, envelope
+        self.stop, self.gain = stop, gain
+
+    def lines(self, node_in_p, node_out_p, node_in_n, node_out_n):
+        out = []
+        for pin, a, b, sign in (("p", node_in_p, node_out_p, 1.0), ("n", node_in_n, node_out_n, -1.0)):
+            if self.gain:
+                vals = [f"{{g_{self.name}*{sign * v:.10g}}}" for v in self.dev]
+            else:
+                vals = [f"{sign * v:.10g}" for v in self.dev]
+            pairs = [f"{t:.12g} {v}" for t, v in zip(self.times, vals)]
+            body = "\n+ ".join(" ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4))
+            out.append(f"V{self.name}{pin} {b} {a} PWL({body}) td={{d_{self.name}}}")
+        return out
+
+
+def programs_for(name):
+    """The input programs a bench uses."""
+    progs = []
+    trim_env = stimulus.constant(T_QUIET, TARGET_MVPPD, TRIM_READ)
+    t, p, _ = stimulus.pattern(RATE_SLOW, T_QUIET, TRIM_READ, trim_env, vcm=0.0)
+    progs.append(Program("trim", t, p, trim_env, TRIM_READ))
+    if name in ("threshold", "rate"):
+        env = ramp_envelope(RATE_SLOW, rising_only=(name == "rate"))
+        t, p, _ = stimulus.pattern(RATE_SLOW, T_QUIET, env.end, env, vcm=0.0)
+        progs.append(Program("ramp", t, p, env, env.end, gain=True))
+    if name == "rate":
+        env = ramp_envelope(RATE_FAST, rising_only=True)
+        t, p, _ = stimulus.pattern(RATE_FAST, T_QUIET, env.end, env, vcm=0.0)
+        progs.append(Program("fast", t, p, env, env.end, gain=True))
+    if name == "wake":
+        t_burst = T_PD_FALL
+        env = stimulus.constant(t_burst, WAKE_MVPPD, t_burst + WAKE_SPAN)
+        t, p, _ = stimulus.pattern(RATE_FAST, t_burst, t_burst + WAKE_SPAN, env, vcm=0.0)
+        progs.append(Program("burst", t, p, env, t_burst + WAKE_SPAN))
+    return progs
+
+
+def deck_text(title, header_path, netlist_path, top_path, programs):
+    pd_t, pd_v = stimulus.levels(1.0, [(T_PD_FALL, 0.0)])
+    pd_pwl = " ".join(f"{t:.12g} {{{v:g}*vdd}}" for t, v in zip(pd_t, pd_v))
+    lines = [
+        f"* {title}",
+        f".include {header_path}",
+        f".include {netlist_path}",
+        f".include {top_path}",
+        ".param " + " ".join(f"d_{p.name}={OFF:g}" for p in programs),
+        ".param " + " ".join(f"g_{p.name}={TARGET_MVPPD:g}" for p in programs if p.gain) if any(p.gain for p in programs) else "",
+        "* Supply, and IBIAS 10 uA from VDD into the pin (the bench's own reference).",
+        "Vvdd vdd 0 {vdd}",
+        "Ibias vdd ibias 10u",
+        "* PD through 1 kohm, 100 ps edges: high (power-down) until T_PD_FALL, then low.",
+        f"Vpd pd_s 0 PWL({pd_pwl})",
+        "Rpd pd_s pd 1k",
+        "* TRIM4..TRIM0 through 1 kohm; DC levels, static within a run (set by alter).",
+    ]
+    for b in range(4, -1, -1):
+        lines += [f"Vtrim{b} trim{b}_s 0 DC 0", f"Rtrim{b} trim{b}_s trim{b} 1k"]
+    lines += ["* Input: 0.9 V common mode plus the programs in series, each pin through 50 ohm.",
+              "Vcmp inp_0 0 0.9", "Vcmn inn_0 0 0.9"]
+    for k, prog in enumerate(programs):
+        lines += prog.lines(f"inp_{k}", f"inp_{k + 1}", f"inn_{k}", f"inn_{k + 1}")
+    k = len(programs)
+    lines += [f"Rsp inp_{k} inp 50", f"Rsn inn_{k} inn 50",
+              "* SD load.",
+              "Csd sd 0 20f",
+              "Xdut vdd 0 inp inn ibias pd trim4 trim3 trim2 trim1 trim0 sd okalinksense",
+              ".end"]
+    return "\n".join(line for line in lines if line != "") + "\n"
+
+
+# -- the simulation ------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, name, env):
+        self.name, self.env = name, env
+        self.dir = Path(env["SIGNOFF_DIR"]).resolve()
+        self.dir.mkdir(parents=True, exist_ok=True)
+        header = trim_header(Path(env["SIGNOFF_HEADER"]).read_text())
+        (self.dir / "header_trim.spice").write_text(header)
+        netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+        self.core = core_netlist(netlist.read_text())
+        self.programs = {p.name: p for p in programs_for(name)}
+        deck = deck_text(f"okalinksense command bench {name}", self.dir / "header_trim.spice",
+                         netlist, env["root"] / TOP, list(self.programs.values()))
+        self.deck = self.dir / f"{name}.sp"
+        self.deck.write_text(deck)
+        self.session = Session(self.dir)
+        self.session.load(self.deck)
+        self.runs = 0
+        self.active = None
+        self.gains = {p: TARGET_MVPPD for p in self.programs if self.programs[p].gain}
+        self.state = (TRIM_VDD, TRIM_TEMP)
+        self.draw = None
+
+    def condition(self, program, vdd, temp, gain=None):
+        """Switch to a program at a supply and temperature (alterparam + reset)."""
+        params = {f"d_{p}": (0.0 if p == program else OFF) for p in self.programs}
+        params["vdd"] = vdd
+        if gain is not None:
+            params[f"g_{program}"] = gain
+        self.session.alterparam(**params)
+        self.session.set_temperature(temp)
+        self.active, self.state = program, (vdd, temp)
+        if gain is not None:
+            self.gains[program] = gain
+
+    def run(self, code, stop, label):
+        vdd = self.state[0]
+        for level, b in zip(trim.bits_of(code), range(4, -1, -1)):
+            self.session.alter_dc(f"vtrim{b}", level * vdd)
+        self.runs += 1
+        raw = f"{self.runs:02d}_{label}.raw"
+        data = self.session.tran(stop, SAVED, raw, step=1e-10, max_step=1e-9)
+        self.session.command("destroy all")
+        first = data["v(ibias)"][0]
+        if self.state == (TRIM_VDD, TRIM_TEMP):
+            if self.draw is None:
+                self.draw = first
+            elif abs(first - self.draw) > 1e-6:
+                raise BenchError(f"the mismatch draw changed within the session: V(IBIAS) at the "
+                                 f"operating point {self.draw:.9f} V, then {first:.9f} V ({raw})")
+        return data
+
+    # -- trim ---------------------------------------------------------------------------
+    def trim_step(self, code):
+        data = self.run(code, TRIM_READ, f"trim_code{code:02d}")
+        t, sd = data["time"], data["v(sd)"]
+        vdd = self.state[0]
+        low = measure.max_between(t, sd, 0.0, T_QUIET, name="SD") < vdd / 2
+        asserted = measure.value_at(t, sd, TRIM_READ, name="SD") > vdd / 2
+        return bool(low), bool(asserted)
+
+    def trim(self):
+        self.condition("trim", TRIM_VDD, TRIM_TEMP)
+        code, log = trim.search(self.trim_step)
+        info("trim at 27 C, 1.8 V, 60 mVppd 1010 at 100 Mb/s: " +
+             ", ".join(f"code {c} SD {int(a)}" for c, a in log) + f" -> code {code}")
+        return code
+
+    # -- thresholds ---------------------------------------------------------------------
+    def threshold(self, code, program, vdd, temp, rising_only, label):
+        """(assert, deassert) mVppd from a ramp, re-centred when a crossing misses its
+        slow window (at most three runs)."""
+        prog = self.programs[program]
+        gain = TARGET_MVPPD
+        for attempt in range(3):
+            self.condition(program, vdd, temp, gain=gain)
+            env = prog.envelope
+            stop = env.end
+            data = self.run(code, stop, f"{label}_g{gain:.0f}")
+            t, sd = data["time"], data["v(sd)"]
+            scale = lambda when: float(env(when)) * gain
+            slow = env.slow
+            try:
+                return measure.ramp_thresholds(t, sd, vdd, scale, T_QUIET, slow=slow, settle=SETTLE,
+                                               rising_only=rising_only)
+            except MeasureError as error:
+                try:
+                    found, _ = measure.ramp_thresholds(t, sd, vdd, scale, T_QUIET, rising_only=True)
+                except MeasureError:
+                    found = None
+                if found is None:
+                    if measure.max_between(t, sd, 0.0, T_QUIET, name="SD") >= vdd / 2:
+                        raise BenchError(f"{label}: SD high before the signal starts") from None
+                    gain *= 2.0
+                elif abs(found - gain) > 0.25 * gain:
+                    gain = found
+                else:
+                    raise BenchError(f"{label}: {error}") from None
+                info(f"{label}: {error}; ramp re-centred on {gain:.1f} mVppd")
+        raise BenchError(f"{label}: no threshold found in three ramps (last centre {gain:.1f} mVppd)")
+
+    def wake(self, code, vdd, temp):
+        self.condition("burst", vdd, temp)
+        data = self.run(code, self.programs["burst"].stop, "wake")
+        t, sd, pd = data["time"], data["v(sd)"], data["v(pd)"]
+        t_pd = measure.first_crossing(t, pd, vdd / 2, "fall", name="PD")
+        if measure.max_between(t, sd, 0.0, t_pd, name="SD") >= vdd / 2:
+            raise BenchError("SD was high before PD fell (power-down must hold SD low)")
+        return measure.delay(t, pd, sd, vdd)
+
+    def check_draw(self):
+        """Back at 27 C, 1.8 V: the operating point must be that of the first trim step."""
+        self.condition("trim", TRIM_VDD, TRIM_TEMP)
+        self.run(16, 2e-9, "draw_check")
+        info(f"one mismatch draw: V(IBIAS) at 27 C, 1.8 V {self.draw:.9f} V at the first trim "
+             f"step and after the last measurement")
+
+
+def info(text):
+    print("# " + text, flush=True)
+
+
+def figures(pairs):
+    lines = [measure.figure_line(name, value) for name, value in pairs]
+    print("\n".join(lines), flush=True)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("threshold", "rate", "wake"):
+        print("usage: python3 -m okalinksense.bench threshold|rate|wake", file=sys.stderr)
+        return 2
+    name = argv[0]
+    start = time.monotonic()
+    try:
+        env = environment()
+        bench = Bench(name, env)
+        kind, comment = bench.core
+        info(f"core netlist: {kind} ({comment or 'no comment line'})")
+        vdd, temp = env["vdd"], env["temp"]
+        code = bench.trim()
+        if name == "threshold":
+            untrimmed, _ = bench.threshold(16, "ramp", TRIM_VDD, TRIM_TEMP, True, "untrimmed")
+            assert_mv, deassert_mv = bench.threshold(code, "ramp", vdd, temp, False, "held")
+            bench.check_draw()
+            out = [("code", code), ("untrimmed_mvppd", untrimmed), ("assert_mvppd", assert_mv),
+                   ("deassert_mvppd", deassert_mv),
+                   ("hysteresis_db", measure.hysteresis_db(assert_mv, deassert_mv))]
+        elif name == "rate":
+            slow, _ = bench.threshold(code, "ramp", vdd, temp, True, "rate_100m")
+            fast, _ = bench.threshold(code, "fast", vdd, temp, True, "rate_1g25")
+            bench.check_draw()
+            out = [("assert_100m_mvppd", slow), ("assert_1g25_mvppd", fast),
+                   ("ratio_db", measure.ratio_db(fast, slow))]
+        else:
+            delay = bench.wake(code, vdd, temp)
+            bench.check_draw()
+            out = [("assert_ns", delay * 1e9)]
+        info(f"{bench.runs} transient runs, ngspice {bench.session.seconds:.0f} s, "
+             f"wall {time.monotonic() - start:.0f} s; corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
+             f"{vdd:g} V, {temp:g} C, schematic unless the core line says extracted")
+        figures(out)
+        return 0
+    except (BenchError, trim.TrimError, SimulationError, MeasureError) as error:
+        print(f"okalinksense.bench {name}: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
