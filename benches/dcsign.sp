@@ -28,25 +28,30 @@ csd SD 0 20f
 
 .control
 set num_threads=1
+* Values are kept in variables (set), which outlive each operating point's plot.
 op
-let c0 = (v(xdut.avgn) - v(xdut.avgp))*1000
-echo "avgn_minus_avgp_code0_mv = $&c0"
 let vh = v(VDD)
-alter vt4 dc=$&vh
+set vhv = $&vh
+let c0 = (v(xdut.avgn) - v(xdut.avgp))*1000
+set c0v = $&c0
+echo "avgn_minus_avgp_code0_mv = $c0v"
+alter vt4 dc=$vhv
 op
 let c16 = (v(xdut.avgn) - v(xdut.avgp))*1000
-echo "avgn_minus_avgp_code16_mv = $&c16"
-alter vt3 dc=$&vh
-alter vt2 dc=$&vh
-alter vt1 dc=$&vh
-alter vt0 dc=$&vh
+set c16v = $&c16
+echo "avgn_minus_avgp_code16_mv = $c16v"
+alter vt3 dc=$vhv
+alter vt2 dc=$vhv
+alter vt1 dc=$vhv
+alter vt0 dc=$vhv
 op
 let c31 = (v(xdut.avgn) - v(xdut.avgp))*1000
-echo "avgn_minus_avgp_code31_mv = $&c31"
-let step = (c31 - c0)/31
+set c31v = $&c31
+echo "avgn_minus_avgp_code31_mv = $c31v"
+let step = ($c31v - $c0v)/31
 echo "dc_step_per_code_mv = $&step"
-let lo = (c16 - c0)/16
-let hi = (c31 - c16)/15
+let lo = ($c16v - $c0v)/16
+let hi = ($c31v - $c16v)/15
 echo "dc_step_low_half_mv = $&lo"
 echo "dc_step_high_half_mv = $&hi"
 .endc

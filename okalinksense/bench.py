@@ -24,7 +24,6 @@ mVppd swings each pin by +-A/4; IBIAS 10 uA from VDD into the pin; PD and TRIM t
 1 kohm, PD with 100 ps edges; SD loaded by 20 fF; VDD from a source of value vdd.
 """
 
-import math
 import os
 import re
 import sys
@@ -44,15 +43,17 @@ T_PD_FALL = 100e-9                      # PD source starts falling (every progra
 T_QUIET = 300e-9                        # input signal starts; SD must stay low before
 TRIM_READ = 800e-9                      # SD read 500 ns (>= 400 ns) after the signal starts
 # Threshold ramps, in units of the expected threshold E (the program's gain, mVppd):
-# fast 0 -> 0.6 E in 200 ns, slow 0.6 E -> 1.3 E, slow down 1.3 E -> 0.4 E. The slow rate
+# fast 0 -> 0.6 E in 200 ns, slow 0.6 E -> 1.3 E, slow down 1.3 E -> 0.25 E (a deassert
+# down to 0.25 E: 6 dB of hysteresis below an assert at 0.5 E). The slow rate
 # is 10 mVppd/us at E = 60 mVppd (1/6 E per us): the averager (tau 33 ns) lags by
 # rate x tau = 0.33 mVppd, 0.55 % of the threshold.
 RAMP_FAST_NS = 200.0
 RAMP_SLOW_PER_US = 10.0 / 60.0
-RAMP_LOW, RAMP_HIGH, RAMP_END = 0.6, 1.3, 0.4
+RAMP_LOW, RAMP_HIGH, RAMP_END = 0.6, 1.3, 0.25
 SETTLE = 150e-9                         # a crossing read >= 4.5 tau after a fast leg
 WAKE_MVPPD, WAKE_SPAN = 200.0, 1000e-9  # burst from PD falling, simulated 1 us
 OFF = 1.0                               # s: program delay that keeps it off
+DRAW_TOL = 1e-5                         # V: operating-point noise; a new draw moves mV
 SAVED = ["v(sd)", "v(pd)", "v(ibias)", "v(xdut.avgp)", "v(xdut.avgn)"]
 
 
@@ -98,20 +99,25 @@ def trim_header(text, temp=TRIM_TEMP, vdd=TRIM_VDD):
 
 
 def core_netlist(text):
-    """Which okl_core the netlist holds: 'extracted' or 'schematic', and its comment line."""
+    """Which okl_core the netlist holds, and the heading line of its source.
+
+    sign-off heads each cell's text with a comment line naming the cell ("* okl_core";
+    "* okl_core, extracted by Magic" for an extracted one), possibly some subcircuits
+    above the .subckt itself. Returns ("extracted" | "schematic" | "unknown", heading).
+    """
     lines = text.splitlines()
     for i, line in enumerate(lines):
         if re.match(r"(?i)^\s*\.subckt\s+okl_core\s", line):
-            j = i - 1
-            while j >= 0 and not lines[j].strip():
-                j -= 1
-            comment = lines[j].strip() if j >= 0 and lines[j].lstrip().startswith("*") else ""
-            kind = "extracted" if re.search(r"(?i)extracted|parasitic", comment) else "schematic"
-            return kind, comment
+            for j in range(i - 1, -1, -1):
+                if re.match(r"(?i)^\*\s*okl_core\b", lines[j].strip()):
+                    heading = lines[j].strip()
+                    kind = "extracted" if re.search(r"(?i)extract", heading) else "schematic"
+                    return kind, heading
+            return "unknown", ""
     raise BenchError("the netlist holds no .subckt okl_core")
 
 
-def ramp_envelope(bit_rate, rising_only):
+def ramp_envelope(rising_only):
     """A threshold ramp for E = 1 (unit amplitude), starting at T_QUIET."""
     legs = [(RAMP_LOW, RAMP_LOW / (RAMP_FAST_NS * 1e-3), False),
             (RAMP_HIGH, RAMP_SLOW_PER_US, True)]
@@ -147,11 +153,11 @@ def programs_for(name):
     t, p, _ = stimulus.pattern(RATE_SLOW, T_QUIET, TRIM_READ, trim_env, vcm=0.0)
     progs.append(Program("trim", t, p, trim_env, TRIM_READ))
     if name in ("threshold", "rate"):
-        env = ramp_envelope(RATE_SLOW, rising_only=(name == "rate"))
+        env = ramp_envelope(rising_only=(name == "rate"))
         t, p, _ = stimulus.pattern(RATE_SLOW, T_QUIET, env.end, env, vcm=0.0)
         progs.append(Program("ramp", t, p, env, env.end, gain=True))
     if name == "rate":
-        env = ramp_envelope(RATE_FAST, rising_only=True)
+        env = ramp_envelope(rising_only=True)
         t, p, _ = stimulus.pattern(RATE_FAST, T_QUIET, env.end, env, vcm=0.0)
         progs.append(Program("fast", t, p, env, env.end, gain=True))
     if name == "wake":
@@ -243,7 +249,7 @@ class Bench:
         if self.state == (TRIM_VDD, TRIM_TEMP):
             if self.draw is None:
                 self.draw = first
-            elif abs(first - self.draw) > 1e-6:
+            elif abs(first - self.draw) > DRAW_TOL:
                 raise BenchError(f"the mismatch draw changed within the session: V(IBIAS) at the "
                                  f"operating point {self.draw:.9f} V, then {first:.9f} V ({raw})")
         return data
@@ -251,11 +257,7 @@ class Bench:
     # -- trim ---------------------------------------------------------------------------
     def trim_step(self, code):
         data = self.run(code, TRIM_READ, f"trim_code{code:02d}")
-        t, sd = data["time"], data["v(sd)"]
-        vdd = self.state[0]
-        low = measure.max_between(t, sd, 0.0, T_QUIET, name="SD") < vdd / 2
-        asserted = measure.value_at(t, sd, TRIM_READ, name="SD") > vdd / 2
-        return bool(low), bool(asserted)
+        return measure.step_read(data["time"], data["v(sd)"], self.state[0], T_QUIET, TRIM_READ)
 
     def trim(self):
         self.condition("trim", TRIM_VDD, TRIM_TEMP)
@@ -273,9 +275,12 @@ class Bench:
         for attempt in range(3):
             self.condition(program, vdd, temp, gain=gain)
             env = prog.envelope
-            stop = env.end
+            # A rising-only reading stops where the slow rising leg ends.
+            stop = env.slow[0][1] if rising_only else env.end
             data = self.run(code, stop, f"{label}_g{gain:.0f}")
             t, sd = data["time"], data["v(sd)"]
+            if measure.max_between(t, sd, 0.0, T_QUIET, name="SD") >= vdd / 2:
+                raise BenchError(f"{label}: SD was high after the PD release with no signal")
             scale = lambda when: float(env(when)) * gain
             slow = env.slow
             try:
@@ -287,11 +292,14 @@ class Bench:
                 except MeasureError:
                     found = None
                 if found is None:
-                    if measure.max_between(t, sd, 0.0, T_QUIET, name="SD") >= vdd / 2:
-                        raise BenchError(f"{label}: SD high before the signal starts") from None
                     gain *= 2.0
                 elif abs(found - gain) > 0.25 * gain:
                     gain = found
+                elif not rising_only and not np.any(measure.crossings(t, sd, vdd / 2, "fall", name="SD")
+                                                    > measure.first_crossing(t, sd, vdd / 2, "rise",
+                                                                             after=T_QUIET, name="SD")):
+                    raise BenchError(f"{label}: SD asserted at {found:.1f} mVppd and did not deassert "
+                                     f"down to {RAMP_END * gain:.1f} mVppd (code {code})") from None
                 else:
                     raise BenchError(f"{label}: {error}") from None
                 info(f"{label}: {error}; ramp re-centred on {gain:.1f} mVppd")
@@ -300,11 +308,7 @@ class Bench:
     def wake(self, code, vdd, temp):
         self.condition("burst", vdd, temp)
         data = self.run(code, self.programs["burst"].stop, "wake")
-        t, sd, pd = data["time"], data["v(sd)"], data["v(pd)"]
-        t_pd = measure.first_crossing(t, pd, vdd / 2, "fall", name="PD")
-        if measure.max_between(t, sd, 0.0, t_pd, name="SD") >= vdd / 2:
-            raise BenchError("SD was high before PD fell (power-down must hold SD low)")
-        return measure.delay(t, pd, sd, vdd)
+        return measure.wake_delay(data["time"], data["v(pd)"], data["v(sd)"], vdd)
 
     def check_draw(self):
         """Back at 27 C, 1.8 V: the operating point must be that of the first trim step."""
@@ -334,10 +338,12 @@ def main(argv=None):
         env = environment()
         bench = Bench(name, env)
         kind, comment = bench.core
-        info(f"core netlist: {kind} ({comment or 'no comment line'})")
+        info(f"core netlist: {kind} ({comment or 'no heading line for okl_core in the netlist'})")
         vdd, temp = env["vdd"], env["temp"]
         code = bench.trim()
         if name == "threshold":
+            # Untrimmed: code 16 at the trim condition (27 C, 1.8 V, the corner's process),
+            # the spread that the DAC range must cover; printed, never gated.
             untrimmed, _ = bench.threshold(16, "ramp", TRIM_VDD, TRIM_TEMP, True, "untrimmed")
             assert_mv, deassert_mv = bench.threshold(code, "ramp", vdd, temp, False, "held")
             bench.check_draw()

@@ -14,7 +14,7 @@ import numpy as np
 from . import MeasureError
 
 __all__ = ["MeasureError", "series", "crossings", "first_crossing", "value_at", "max_between",
-           "ramp_thresholds", "delay", "hysteresis_db", "ratio_db", "figure_line",
+           "ramp_thresholds", "delay", "wake_delay", "step_read", "hysteresis_db", "ratio_db", "figure_line",
            "read_raw", "parse_figures"]
 
 
@@ -121,6 +121,26 @@ def delay(t, pd, sd, vdd, after=0.0):
     return t_sd - t_pd
 
 
+def wake_delay(t, pd, sd, vdd):
+    """Time from PD falling through vdd/2 to SD rising through vdd/2 (seconds).
+
+    MeasureError if SD reached vdd/2 at any time before PD fell (power-down must hold
+    SD low), or if either crossing is missing.
+    """
+    t, pd = series(t, pd, "PD")
+    t_pd = first_crossing(t, pd, vdd / 2.0, "fall", name="PD")
+    if max_between(t, sd, t[0], t_pd, name="SD") >= vdd / 2.0:
+        raise MeasureError("SD was high before PD fell (power-down must hold SD low)")
+    return delay(t, pd, sd, vdd)
+
+
+def step_read(t, sd, vdd, t_signal, t_read):
+    """One trim step's reading: (SD low from the start to t_signal, SD high at t_read)."""
+    low = max_between(t, sd, float(t[0]), t_signal, name="SD") < vdd / 2.0
+    high = value_at(t, sd, t_read, name="SD") > vdd / 2.0
+    return bool(low), bool(high)
+
+
 def _positive(value, name):
     value = float(value)
     if not (math.isfinite(value) and value > 0):
@@ -157,14 +177,16 @@ def figure_line(name, value, digits=6):
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def parse_figures(text):
+def parse_figures(text, required=()):
     """'name = number' lines of ngspice output (meas, print) as a dict.
 
-    A line 'name = <not a number>' (a failed meas prints 'failed') raises MeasureError,
-    as does a name given twice with different values.
+    MeasureError for a measure that ngspice reports as failed, a line 'name = <not a
+    number>', a name given twice with different values, or a required name missing.
     """
     out = {}
     for line in text.splitlines():
+        if re.search(r"(?i)^\s*\.?meas\w*\s.*\bfailed!?\s*$", line):
+            raise MeasureError(f"ngspice: {line.strip()}")
         m = re.match(r"^\s*([A-Za-z_][\w.()\[\]]*)\s*=\s*(\S+)", line)
         if not m:
             continue
@@ -175,6 +197,9 @@ def parse_figures(text):
         if name in out and out[name] != value:
             raise MeasureError(f"{name} is given twice ({out[name]} and {value})")
         out[name] = value
+    missing = [name for name in required if name.lower() not in out]
+    if missing:
+        raise MeasureError("no value for " + ", ".join(missing))
     return out
 
 

@@ -1,0 +1,112 @@
+"""The command benches' own parts: header rewrite, core kind, deck, and failing runs."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import pytest  # noqa: E402
+
+from okalinksense import bench  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_trim_header_rewrites_only_temp_and_vdd():
+    text = (CASES / "header_tt_mm.spice").read_text().replace("SEED", "7")
+    text = text.replace(".temp 27", ".temp -40").replace(".param vdd=1.8", ".param vdd=1.62")
+    out = bench.trim_header(text)
+    old, new = text.splitlines(), out.splitlines()
+    changed = [(a, b) for a, b in zip(old, new) if a != b]
+    assert changed == [(".temp -40", ".temp 27"), (".param vdd=1.62", ".param vdd=1.8")]
+    assert len(old) == len(new) and ".option seed=7" in new
+
+
+@pytest.mark.parametrize("drop", [".temp", ".param vdd"])
+def test_trim_header_without_a_line_fails(drop):
+    text = "\n".join(line for line in (CASES / "header_tt_mm.spice").read_text().splitlines()
+                     if not line.startswith(drop))
+    with pytest.raises(bench.BenchError):
+        bench.trim_header(text)
+
+
+def test_core_netlist_kind():
+    schematic = "* The cells of bench x\n* okl_core\n.subckt okl_core VDD VSS A B\nXM1 a b c d x\n.ends\n"
+    extracted = "* okl_core, extracted by Magic\n.subckt okl_core VDD VSS A B\nC0 a b 1f\n.ends\n"
+    assert bench.core_netlist(schematic) == ("schematic", "* okl_core")
+    assert bench.core_netlist(extracted) == ("extracted", "* okl_core, extracted by Magic")
+    # As sign-off writes a hierarchical cell: the heading, then the subcircuits below it.
+    nested = ("* okl_input\n.subckt okl_input A\n.ends\n* okl_core\n.subckt okl_max A\n.ends\n"
+              ".subckt okl_min A\n.ends\n\n.subckt okl_core VDD VSS A B\n.ends\n")
+    assert bench.core_netlist(nested) == ("schematic", "* okl_core")
+    assert bench.core_netlist(".subckt okl_core VDD VSS A B\n.ends\n") == ("unknown", "")
+    with pytest.raises(bench.BenchError):
+        bench.core_netlist("* nothing\n.subckt okl_comp A B\n.ends\n")
+
+
+def test_deck_stimulus_and_loads():
+    progs = bench.programs_for("rate")
+    deck = bench.deck_text("t", Path("/h.spice"), Path("/n.spice"), Path("/top.spice"), progs)
+    assert re.search(r"(?m)^Rsp inp_\d+ inp 50$", deck) and re.search(r"(?m)^Rsn inn_\d+ inn 50$", deck)
+    assert "Csd sd 0 20f" in deck and "Ibias vdd ibias 10u" in deck and "Vvdd vdd 0 {vdd}" in deck
+    assert "Rpd pd_s pd 1k" in deck and all(f"Rtrim{b} trim{b}_s trim{b} 1k" in deck for b in range(5))
+    assert "Vcmp inp_0 0 0.9" in deck and "Vcmn inn_0 0 0.9" in deck
+    assert [p.name for p in progs] == ["trim", "ramp", "fast"]
+    for p in progs:
+        assert f"td={{d_{p.name}}}" in deck
+    assert ".param d_trim=1 d_ramp=1 d_fast=1" in deck and ".param g_ramp=60 g_fast=60" in deck
+    assert "okalinksense" in deck.splitlines()[-2] and deck.splitlines()[-1] == ".end"
+    assert not re.search(r"(?mi)^\s*\.(lib|temp)\b", deck)
+
+
+def test_trim_program_is_60_mvppd_at_100m():
+    trim = bench.programs_for("threshold")[0]
+    assert max(trim.dev) == pytest.approx(0.015) and min(trim.dev) == pytest.approx(-0.015)
+    assert trim.times[1] == pytest.approx(bench.T_QUIET)
+    assert bench.TRIM_READ - bench.T_QUIET >= 400e-9
+
+
+def test_ramp_window_and_rate():
+    env = bench.ramp_envelope(rising_only=False)
+    (a0, a1), (b0, b1) = env.slow
+    assert env(a0) == pytest.approx(0.6) and env(a1) == pytest.approx(1.3)
+    assert env(b1) == pytest.approx(0.25)
+    # 10 mVppd/us at a 60 mVppd centre.
+    assert (env(a1) - env(a0)) * 60 / ((a1 - a0) * 1e6) == pytest.approx(10.0)
+
+
+def run_bench(name, env):
+    return subprocess.run([sys.executable, "-m", "okalinksense.bench", name], cwd=ROOT,
+                          env=env, capture_output=True, text=True, timeout=60)
+
+
+def figure_lines(text):
+    return [line for line in text.splitlines() if re.match(r"^\s*\w+\s*=", line)]
+
+
+def test_bench_without_signoff_environment_fails():
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    run = run_bench("threshold", env)
+    assert run.returncode != 0 and "SIGNOFF_HEADER" in run.stderr
+    assert figure_lines(run.stdout) == []
+    assert run_bench("nonsense", env).returncode != 0
+
+
+def test_bench_failing_simulation_prints_no_figure(tmp_path):
+    # A netlist whose cells are missing: the deck cannot be read; the bench must exit
+    # non-zero and print no figure.
+    header = (CASES / "header_tt_mm.spice").read_text().replace("SEED", "1")
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text("* okl_core\n.subckt okl_core VDD VSS INPA INNA VBN VBP OUTMAX OUTMIN\n"
+                                          "R1 INPA OUTMAX 1k\n.ends okl_core\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path / "run"),
+               SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27", SIGNOFF_CORNER="tt")
+    run = run_bench("wake", env)
+    assert run.returncode != 0
+    assert "SimulationError" in run.stderr
+    assert figure_lines(run.stdout) == []
