@@ -10,13 +10,16 @@ okl_comp block bench: trip points, window, delay, current, power-down and wake
 *   1.0-1.3 us   idle, deasserted:                                   comp current
 *   1.3 us       d steps from 0 to vstep:                             delay_ns
 *   1.6-1.8 us   asserted:                                           comp current
-*   1.8 us       d to -15 mV; 2.3-8.3 us ramp to +15 mV, 8.3-14.3 us
-*                back to -15 mV (5 mV/us):                            trip_up_mv, trip_dn_mv
-* Run 2 repeats the first 1.8 us with vstep = trip_up + 20 mV (the brief's step
-* "20 mV beyond the window") for delay_ns. comp_ua is the larger of idle and asserted.
+*   1.8 us       d to -25 mV; 2.3-12.3 us ramp to +25 mV, 12.3-22.3 us
+*                back to -25 mV (5 mV/us; wide enough for mismatch runs): trip_up_mv,
+*                                                                     trip_dn_mv
+* Run 2 repeats the first 1.8 us with vstep = trip_up + 20 mV (a step 20 mV beyond
+* the upper trip point) for delay_ns, from the source step (the pins follow with tau
+* 33 ns) and delay_cross_ns from the pins crossing trip_up. comp_ua is the larger of
+* the idle and asserted currents of okl_comp alone (its own supply Vddc).
 * Prints figures as "name = number"; a figure whose measurement fails is not printed.
 
-.param vcm=0.25 vstep=0.025 dlo=-0.015 dhi=0.015
+.param vcm=0.25 vstep=0.025 dlo=-0.025 dhi=0.025
 
 Vdd vdd 0 {vdd}
 * Separate supply for okl_comp, so its current is read alone.
@@ -34,9 +37,9 @@ Rpd pdsrc pd 1k
 
 * Averager stand-ins.
 Vsp sp 0 PWL(0 0 300n 0 300.1n {vcm} 1.3u {vcm} 1.3001u {vcm+vstep/2} 1.8u {vcm+vstep/2}
-+ 1.8001u {vcm+dlo/2} 2.3u {vcm+dlo/2} 8.3u {vcm+dhi/2} 14.3u {vcm+dlo/2})
++ 1.8001u {vcm+dlo/2} 2.3u {vcm+dlo/2} 12.3u {vcm+dhi/2} 22.3u {vcm+dlo/2})
 Vsn sn 0 PWL(0 {vdd} 300n {vdd} 300.1n {vcm} 1.3u {vcm} 1.3001u {vcm-vstep/2} 1.8u {vcm-vstep/2}
-+ 1.8001u {vcm-dlo/2} 2.3u {vcm-dlo/2} 8.3u {vcm-dhi/2} 14.3u {vcm-dlo/2})
++ 1.8001u {vcm-dlo/2} 2.3u {vcm-dlo/2} 12.3u {vcm-dhi/2} 22.3u {vcm-dlo/2})
 Rp sp avgp 16.7k
 Cp avgp vss 2p
 Rn sn avgn 16.7k
@@ -48,7 +51,7 @@ Csd sd vss 20f
 .control
 set num_threads=1
 save v(sd) v(avgp) v(avgn) v(vdd) i(vddc)
-tran 0.5n 14.3u 0 2n
+tran 0.5n 22.3u 0 2n
 let vh = 0.5*v(vdd)[0]
 let vd = v(avgp) - v(avgn)
 let icomp = -i(vddc)
@@ -98,9 +101,9 @@ let tdn = 1e30
 let trip_up_mv = 1e30
 let trip_dn_mv = 1e30
 if sd_tri0 < vh
-  meas tran tup when v(sd)=$&vh rise=1 from=2.3u to=14.3u
+  meas tran tup when v(sd)=$&vh rise=1 from=2.3u to=22.3u
   if tup < 1e29
-    meas tran tdn when v(sd)=$&vh fall=1 from=$&tup to=14.3u
+    meas tran tdn when v(sd)=$&vh fall=1 from=$&tup to=22.3u
   end
 end
 if tup < 1e29
@@ -125,15 +128,17 @@ if trip_up_mv < 1e29
     echo "window_mv = $&window_mv"
   end
 end
-* Rising edges of SD on the triangle: 1 (no chatter) or 2 (two or more).
-let trise2 = 1e30
+* Rising edges of SD on the triangle: 1 (no chatter), else 2 (two or more).
+let trlast = 1e30
 if tup < 1e29
-  meas tran trise2 when v(sd)=$&vh rise=2 from=2.3u to=14.3u
-  let sd_rises_triangle = 1
-  if trise2 < 1e29
-    let sd_rises_triangle = 2
+  meas tran trlast when v(sd)=$&vh rise=last from=2.3u to=22.3u
+  if trlast < 1e29
+    let sd_rises_triangle = 1
+    if trlast > tup + 1e-9
+      let sd_rises_triangle = 2
+    end
+    echo "sd_rises_triangle = $&sd_rises_triangle"
   end
-  echo "sd_rises_triangle = $&sd_rises_triangle"
 end
 
 * Run 2: the delay step, 20 mV beyond the measured upper trip point.
