@@ -11,9 +11,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The main job at the typical corner: the whole macro wakes, asserts on a 1.25 Gb/s 1010
 # pattern and deasserts when it stops (the function bench); prints the SD times.
 demo:
-	$(SIGNOFF) sim signoff/okalinksense.toml function --corner tt | \
-	  grep -E '^(assert|deassert|response|sd_|FAIL)' || \
-	  { echo "demo: the function bench printed no SD times"; exit 1; }
+	@mkdir -p build
+	@$(SIGNOFF) sim signoff/okalinksense.toml function --corner tt > build/demo.log 2>&1 || \
+	  { cat build/demo.log; exit 1; }
+	@tr ',' '\n' < build/demo.log | sed 's/^ *//; s/^function tt: //' | \
+	  grep -E '^(assert_200_ns|deassert_silence_ns|assert_400_ns|deassert_held_ns|response_ns|sd_quiet_max_v)=' \
+	  || { echo "demo: the function bench printed no SD times"; cat build/demo.log; exit 1; }
 
 test: pytest signoff pending walltimes
 

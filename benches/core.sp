@@ -1,0 +1,247 @@
+okalinksense core: bandwidth, hand-over, dead-zone gain, offset and current of okl_core
+* The core alone, loaded as in the macro: OUTMAX/OUTMIN drive okl_vtoi (the next stage),
+* VBP/VBN come from okl_bias fed with 10 uA (code 16, active). Inputs are ideal sources
+* at VCM = VDD/4 (okl_input's re-bias level) plus a differential swap source each.
+* Prints (schematic, at the configuration's corner):
+*   core_ua         current into okl_core's VDD pin, no signal (inputs tied at VCM)
+*   core_offset_mv  OUTMAX - OUTMIN with INPA = INNA = VCM (DC)
+*   dead_zone_k     ((OUTMAX-OUTMIN) - offset) / |INPA-INNA| at 30 mV, DC, mean of both
+*                   signs: the offset is taken out, so k is the gain the threshold sees
+*   core_bw_max_ghz -3 dB frequency of INPA -> OUTMAX, INPA the winner by 30 mV
+*   core_bw_min_ghz -3 dB frequency of INPA -> OUTMIN, INPA the (lower) winner by 30 mV
+*   handover_ps     the inputs swap order (30 mV differential, 80 ps 20-80 % edges,
+*                   133 ps 0-100 %) after 1.8 ns in one order; for each output, the
+*                   time its own half of the rectified signal (OUTMAX - OUTMAX at the
+*                   tie, OUTMIN at the tie - OUTMIN) takes to return to 90 % of its
+*                   settled value, minus the time the ideal max/min of the two inputs
+*                   takes (0.9 x half the edge after the crossing): the hand-over delay
+*                   beyond the edge itself, which the plan's rate budget (DR8) counts
+*                   apart from the edges. Worst of max and min, both swap directions.
+*   rect_ratio_200  rectification at speed: a second core (xcr), fed through okl_input
+*   rect_ratio_60   from pins INP/INN at 0.9 V common mode with a 1010 pattern (80 ps
+*                   20-80 % edges) of 200 or 60 mVppd, loaded by its own okl_vtoi; the
+*                   mean of OUTMAX-OUTMIN over ten bits at 1.25 Gb/s over its mean over
+*                   two periods at 100 Mb/s, both less the chain's own zero-input offset
+*                   (the threshold sees only the rectified part; the offset is trimmed).
+*                   The patterns start mid-edge so the coupling caps start balanced.
+* A figure whose measurement fails is not printed (the run then lacks it and fails).
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+* the core's supply through an ammeter
+vmeas VDD vddc 0
+ibias VDD ibias 10u
+vpd pd 0 0
+vt4 t4 0 {vdd}
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+xb VDD VSS ibias pd t4 t3 t2 t1 t0 vbn vbp avgn okl_bias
+
+.param vcm={vdd/4}
+* DC + AC part of each input (the DC values are changed by the .control section)
+vinp ina 0 dc {vcm} ac 1
+vinn inb 0 dc {vcm}
+* swap sources: 0 at t=0 (DC analyses see only the sources above); in the transient
+* INPA goes 15 mV above INNA, swaps below at 2 ns and back at 4 ns (133 ps 0-100 %).
+vswa inpa ina pwl(0 0 0.1n 0 0.233n 0.015 2n 0.015 2.133n -0.015 4n -0.015 4.133n 0.015)
+vswb inna inb pwl(0 0 0.1n 0 0.233n -0.015 2n -0.015 2.133n 0.015 4n 0.015 4.133n -0.015)
+
+xcore vddc VSS inpa inna vbn vbp outmax outmin okl_core
+xv VDD VSS vbp pd outmax outmin avgp avgn okl_vtoi
+
+* rectification chain: unit 1010 patterns (+-1 V), scaled per pin by the gains of efp/esp
+* (set in .control to A/4 each, zero for the pattern not in use)
+vwf wf 0 pwl(0 0 66.5p 1 733.5p 1 866.5p -1 1533.5p -1 1666.5p 1) r=66.5p
+vws ws 0 pwl(0 0 66.5p 1 9933.5p 1 10066.5p -1 19933.5p -1 20066.5p 1) r=66.5p
+vcmr cmr 0 0.9
+efp p1 cmr wf 0 0
+esp rinp p1 ws 0 0
+efn n1 cmr wf 0 0
+esn rinn n1 ws 0 0
+xin VDD VSS rinp rinn rinpa rinna okl_input
+xcr VDD VSS rinpa rinna vbn vbp routmax routmin okl_core
+xvr VDD VSS vbp pd routmax routmin ravgp ravgn okl_vtoi
+* the macro's top-level wire loads on OUTMAX/OUTMIN (estimates)
+cwrmax routmax VSS 10f
+cwrmin routmin VSS 10f
+
+.control
+set num_threads=1
+op
+let t_roff = v(routmax)-v(routmin)
+set s_roff = $&t_roff
+let t_vcm = v(ina)
+let t_ua = i(vmeas)*1e6
+let t_off = (v(outmax)-v(outmin))*1000
+let t_p = t_vcm + 0.015
+let t_n = t_vcm - 0.015
+set s_vcm = $&t_vcm
+set s_p = $&t_p
+set s_n = $&t_n
+set s_ua = $&t_ua
+set s_off = $&t_off
+set s_tmax = $&v(outmax)
+set s_tmin = $&v(outmin)
+
+* INPA above INNA by 30 mV: DC, then INPA -> OUTMAX
+alter vinp dc = $s_p
+alter vinn dc = $s_n
+op
+let t_d = v(outmax)-v(outmin)
+set s_dpos = $&t_d
+ac dec 40 1e6 100e9
+let hmax = vdb(outmax) - vdb(outmax)[0]
+meas ac bwmax when hmax=-3 fall=1
+let t_bwmax = bwmax/1e9
+set s_bwmax = $&t_bwmax
+
+* INPA below INNA by 30 mV: DC, then INPA -> OUTMIN
+alter vinp dc = $s_n
+alter vinn dc = $s_p
+op
+let t_d = v(outmax)-v(outmin)
+set s_dneg = $&t_d
+ac dec 40 1e6 100e9
+let hmin = vdb(outmin) - vdb(outmin)[0]
+meas ac bwmin when hmin=-3 fall=1
+let t_bwmin = bwmin/1e9
+set s_bwmin = $&t_bwmin
+
+* hand-over
+alter vinp dc = $s_vcm
+alter vinn dc = $s_vcm
+tran 1p 6n
+let smax = v(outmax) - $s_tmax
+let smin = $s_tmin - v(outmin)
+meas tran fmax1 find smax at=3.95n
+meas tran fmin1 find smin at=3.95n
+meas tran fmax2 find smax at=5.95n
+meas tran fmin2 find smin at=5.95n
+let l1 = 0.9*fmax1
+let l2 = 0.9*fmin1
+let l3 = 0.9*fmax2
+let l4 = 0.9*fmin2
+let lhi = $s_vcm + 0.9*0.015
+let llo = $s_vcm - 0.9*0.015
+* the ideal max (min) of the inputs reaches 90 % as the new winner's input does
+meas tran ti1 when v(inna)=lhi rise=1 td=2n
+meas tran tj1 when v(inpa)=llo fall=1 td=2n
+meas tran ti2 when v(inpa)=lhi rise=1 td=4n
+meas tran tj2 when v(inna)=llo fall=1 td=4n
+* outputs: first return to 90 % after the crossing (2.0665 ns, 4.0665 ns)
+meas tran ta1 when smax=l1 rise=1 td=2.0665n
+meas tran tb1 when smin=l2 rise=1 td=2.0665n
+meas tran ta2 when smax=l3 rise=1 td=4.0665n
+meas tran tb2 when smin=l4 rise=1 td=4.0665n
+let h1 = (ta1-ti1)*1e12
+let h2 = (tb1-tj1)*1e12
+let h3 = (ta2-ti2)*1e12
+let h4 = (tb2-tj2)*1e12
+let hw = h1
+if h2 > hw
+  let hw = h2
+end
+if h3 > hw
+  let hw = h3
+end
+if h4 > hw
+  let hw = h4
+end
+set s_hmax1 = $&h1
+set s_hmin1 = $&h2
+set s_hmax2 = $&h3
+set s_hmin2 = $&h4
+set s_hw = $&hw
+
+* rectification at speed, 200 and 60 mVppd: A/4 per pin, 1.25 Gb/s then 100 Mb/s
+alter @efp[gain] = 0.05
+alter @efn[gain] = -0.05
+alter @esp[gain] = 0
+alter @esn[gain] = 0
+tran 2p 12n 0 5p
+let rd = v(routmax)-v(routmin)
+meas tran rfast avg rd from=4n to=12n
+set s_rf200 = $&rfast
+alter @efp[gain] = 0
+alter @efn[gain] = 0
+alter @esp[gain] = 0.05
+alter @esn[gain] = -0.05
+tran 5p 60n 0 5p
+let rd = v(routmax)-v(routmin)
+meas tran rslow avg rd from=20n to=60n
+set s_rs200 = $&rslow
+alter @esp[gain] = 0
+alter @esn[gain] = 0
+alter @efp[gain] = 0.015
+alter @efn[gain] = -0.015
+alter @esp[gain] = 0
+alter @esn[gain] = 0
+tran 2p 12n 0 5p
+let rd = v(routmax)-v(routmin)
+meas tran rfast avg rd from=4n to=12n
+set s_rf60 = $&rfast
+alter @efp[gain] = 0
+alter @efn[gain] = 0
+alter @esp[gain] = 0.015
+alter @esn[gain] = -0.015
+tran 5p 60n 0 5p
+let rd = v(routmax)-v(routmin)
+meas tran rslow avg rd from=20n to=60n
+set s_rs60 = $&rslow
+alter @esp[gain] = 0
+alter @esn[gain] = 0
+* ratios, each mean less the chain's zero-input offset (printed only if measured)
+if $?s_rf200
+  if $?s_rs200
+    let rr = ($s_rf200 - $s_roff)/($s_rs200 - $s_roff)
+    set s_rr200 = $&rr
+    let rfm = ($s_rf200 - $s_roff)*1000
+    let rsm = ($s_rs200 - $s_roff)*1000
+    set s_rm200 = "$&rfm / $&rsm"
+  end
+end
+if $?s_rf60
+  if $?s_rs60
+    let rr = ($s_rf60 - $s_roff)/($s_rs60 - $s_roff)
+    set s_rr60 = $&rr
+    let rfm = ($s_rf60 - $s_roff)*1000
+    let rsm = ($s_rs60 - $s_roff)*1000
+    set s_rm60 = "$&rfm / $&rsm"
+  end
+end
+
+* print only what was measured
+if $?s_ua
+  echo "core_ua = $s_ua"
+end
+if $?s_off
+  echo "core_offset_mv = $s_off"
+end
+if $?s_dpos
+  if $?s_dneg
+    let t_k = (($s_dpos + $s_dneg)/2 - $s_off/1000)/0.03
+    echo "dead_zone_k = $&t_k"
+  end
+end
+if $?s_bwmax
+  echo "core_bw_max_ghz = $s_bwmax"
+end
+if $?s_bwmin
+  echo "core_bw_min_ghz = $s_bwmin"
+end
+if $?s_hw
+  echo "handover_ps = $s_hw"
+  echo "* hand-over, ps beyond the ideal: max $s_hmax1 / $s_hmax2, min $s_hmin1 / $s_hmin2"
+end
+if $?s_rr200
+  echo "rect_ratio_200 = $s_rr200"
+  echo "* 200 mVppd: rectified mean less offset, mV, 1.25 Gb/s / 100 Mb/s: $s_rm200"
+end
+if $?s_rr60
+  echo "rect_ratio_60 = $s_rr60"
+  echo "* 60 mVppd: rectified mean less offset, mV, 1.25 Gb/s / 100 Mb/s: $s_rm60"
+end
+.endc
+.end
