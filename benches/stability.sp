@@ -3,17 +3,22 @@ okalinksense stability: phase margin of the max and min feedback loops of okl_co
 * okl_bias fed with 10 uA. Inputs at VCM = VDD/4 (okl_input's re-bias level).
 *
 * Method (the loop is not broken). Each circuit is a closed shunt-feedback follower; an
-* AC input drives it and the closed-loop response H(f) of its output is read as a
-* second-order pole pair: at the frequency where the phase relative to DC reaches -90
-* degrees, |H/H0| = 1/(2 zeta); the loop's phase margin follows from zeta:
+* AC input drives it and its closed-loop response H(f) is read as a second-order pole
+* pair: at the frequency where the phase relative to DC reaches -90 degrees,
+* |H/H0| = 1/(2 zeta), and the loop's phase margin follows from zeta:
 *   PM = atan( 2 zeta / sqrt( sqrt(1 + 4 zeta^4) - 2 zeta^2 ) )   (degrees)
-* The reading is refused, and no figure printed, when the response is not like a
-* second-order one: no -90 degree point below 50 GHz, or a peak of |H/H0| more than
-* 3 dB away from the peak the fitted zeta predicts.
+* A case is read only where the phase reaches -90 degrees below 50 GHz and the peak of
+* |H/H0| lies within 3 dB of the peak that zeta predicts. Limits of the reading: a zero
+* in the response (capacitive feed-through) leads the phase, and on synthetic second-order
+* data with such a zero this reading lies 4-5 degrees above the true margin; the max
+* circuit's tie has a feed-through floor (|H/H0| 0.1-0.2 above 10 GHz) that keeps its
+* phase from -90 degrees, so that case is not read and max_pm_deg is not printed. A
+* least-squares fit of a pole pair with a zero was tried and refused by its own residual
+* bound (11-19 % of H0) at every corner: the loops have more than one pole pair (design
+* notes). The responses are also written (wrdata, loopfit_*.txt in the run folder).
 * Cases, each for OUTMAX and OUTMIN: the tie (INPA = INNA = VCM, AC on both inputs) and
 * one winner (INPA = VCM + 30 mV, INNA = VCM - 30 mV, AC on the winning input: INPA for
-* OUTMAX, INNA for OUTMIN). max_pm_deg and min_pm_deg print the worst case of each;
-* pm_max_tie_deg, pm_max_win_deg, pm_min_tie_deg, pm_min_win_deg the four parts.
+* OUTMAX, INNA for OUTMIN).
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -33,6 +38,9 @@ xv VDD VSS vbp pd outmax outmin avgp avgn okl_vtoi
 
 .control
 set num_threads=1
+* wrdata: one frequency column, a header line of vector names
+set wr_singlescale
+set wr_vecnames
 op
 let t_vcm = v(inpa)
 let t_p = t_vcm + 0.03
@@ -43,6 +51,7 @@ set s_n = $&t_n
 * variables): 1 tie/OUTMAX, 2 tie/OUTMIN, 3 winner/OUTMAX, 4 winner/OUTMIN
 * case 1: tie, OUTMAX
 ac dec 100 1e6 100e9
+wrdata loopfit_max_tie.txt v(outmax)
 let hn = mag(v(outmax))/mag(v(outmax)[0])
 let ph = (cph(v(outmax)) - cph(v(outmax)[0]))*180/pi
 let fr = real(frequency)
@@ -80,6 +89,7 @@ if n90 = 1
 end
 * case 2: tie, OUTMIN
 ac dec 100 1e6 100e9
+wrdata loopfit_min_tie.txt v(outmin)
 let hn = mag(v(outmin))/mag(v(outmin)[0])
 let ph = (cph(v(outmin)) - cph(v(outmin)[0]))*180/pi
 let fr = real(frequency)
@@ -120,6 +130,7 @@ alter vinp dc = $s_p
 alter vinn dc = $s_n
 alter @vinn[acmag] = 0
 ac dec 100 1e6 100e9
+wrdata loopfit_max_win.txt v(outmax)
 let hn = mag(v(outmax))/mag(v(outmax)[0])
 let ph = (cph(v(outmax)) - cph(v(outmax)[0]))*180/pi
 let fr = real(frequency)
@@ -159,6 +170,7 @@ end
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 1
 ac dec 100 1e6 100e9
+wrdata loopfit_min_win.txt v(outmin)
 let hn = mag(v(outmin))/mag(v(outmin)[0])
 let ph = (cph(v(outmin)) - cph(v(outmin)[0]))*180/pi
 let fr = real(frequency)
@@ -194,7 +206,9 @@ if n90 = 1
     end
   end
 end
-* the four parts, each printed only if it was read
+* Each case's reading, printed only if it was read, and the worst of tie and one winner
+* for each loop, printed only if both of its cases were read (else the row has no figure
+* and stays pending).
 if $?s_pm1
   echo "pm_max_tie_deg = $s_pm1"
 end
@@ -207,23 +221,22 @@ end
 if $?s_pm4
   echo "pm_min_win_deg = $s_pm4"
 end
-* worst of tie and one winner; printed only if both cases were read
 if $?s_pm1
   if $?s_pm3
-    let mx = $s_pm1
-    if $s_pm3 < mx
-      let mx = $s_pm3
+    let w = $s_pm1
+    if $s_pm3 < w
+      let w = $s_pm3
     end
-    echo "max_pm_deg = $&mx"
+    echo "max_pm_deg = $&w"
   end
 end
 if $?s_pm2
   if $?s_pm4
-    let mn = $s_pm2
-    if $s_pm4 < mn
-      let mn = $s_pm4
+    let w = $s_pm2
+    if $s_pm4 < w
+      let w = $s_pm4
     end
-    echo "min_pm_deg = $&mn"
+    echo "min_pm_deg = $&w"
   end
 end
 .endc

@@ -126,3 +126,18 @@ them; all are schematic (no block is drawn yet).
   0.1 V in power-down) passed the current into AVGP, held at VSS.
 - Fix: NMOS switches in both pair drains, open in power-down (0.43 nA left in the block,
   same run).
+
+## Phase margin of the max circuit's tie not readable (stability bench, open)
+- Seen: stability bench, tt, ss_cold, ff_hot: the max circuit's closed-loop response at
+  the tie has a capacitive feed-through floor (|H/H0| 0.1-0.2 above 10 GHz); its phase never
+  reaches -90 degrees, so the second-order reading refuses it and max_pm_deg is not printed.
+  The other three cases read 63 (max, one winner), 67 and 68 degrees (min, tie and one
+  winner) at tt; 51, 64, 66 at ss_cold.
+- Tried: a least-squares fit of H0 (1 + s/wz) / (1 + 2 zeta s/w0 + s^2/w0^2) to the complex
+  response, with a residual bound of 0.05 |H0| (5 % of H0 near f0 moves the margin by about
+  2.5 degrees). Every case at every corner missed the bound (residual 0.08-0.19); with two
+  zeros and three poles the residual fell to 0.2-5 % but zeta swung from 0.25 to 0.6 with the
+  fitted span. The loops run through three nodes (OUT, D3, G4) with the level-shift node as
+  a fourth pole in the forward path: not one pole pair. The fit was dropped.
+- Next: a loop-gain reading needs an injection point in the loop; this stays open in
+  signoff/pending (stability_max).
