@@ -19,11 +19,11 @@
 *          the clamp leaks only ~3 uA at the tie); it holds a loser's D3 from falling
 *          to OUT. Its leak adds to the tie I3 and leaves when the cell wins: a leakier
 *          clamp (tighter, faster hand-over) shifts OUT at the tie and lowers k.
-* M5 here is W=15.6 against the max cell's W=24: M3 in the min cell runs at a VDS about
-* 0.7 V lower (D3 ~ 0.74 V against ~1.47 V), and its DIBL, M5's channel-length
-* modulation and the two clamps' tie leaks (min: into I3; max: out of it) leave
-* OUTMAX - OUTMIN positive at the tie (tt) with equal M5s; the smaller M5 cancels it at
-* tt only (the lasting fix is equal VDS for the two M3s, see the design notes).
+* M3's drain voltage is matched by the max cell's cascode MK (both ~0.75 V at tt). M5
+* here is W=21.8 against the max cell's W=24: its VSD is ~0.7 V larger (D3 ~0.75 V
+* against ~1.37 V), so channel-length modulation gives it ~7 % more current per um, and
+* the min clamp's tie leak adds to I3 here; W=21.8 centres the core offset over the
+* corners (+1.2 mV tt, +5.2 mV ff 85 C 1.98 V, -5.3 mV ss -40 C 1.62 V, DC runs).
 * Junction areas: 0.29 um x finger width per diffusion strip.
 .subckt okl_min VDD VSS INA INB VBN VBP OUT
 
@@ -33,9 +33,9 @@ XM1A VSS INA xa xa sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=6.96 as=4.64 pd=4
 XM2A xa VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * Same follower as the max cell (3 um^2), body on its own source (isolated p-well).
 XM3A d3a xa OUT OUT sky130_fd_pr__nfet_01v8 W=12 L=0.25 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-* 39 uA nominal, ~45 uA simulated at tt (W=15.6: offset compensation, see the header).
-XM5A d3a VBP VDD VDD sky130_fd_pr__pfet_01v8 W=15.6 L=0.5 nf=4 ad=2.262 as=3.393 pd=16.76 ps=25.14
-* Pull-down: short L (~70 uA at the tie, tt). Its gate is D3's whole load budget: W=12
+* ~61 uA simulated at tt (W=21.8 against the max cell's 24: offset, see the header).
+XM5A d3a VBP VDD VDD sky130_fd_pr__pfet_01v8 W=21.8 L=0.5 nf=4 ad=3.161 as=4.742 pd=22.96 ps=34.44
+* Pull-down: short L (~90 uA at the tie, tt). Its gate is D3's whole load budget: W=12
 * (not 20) halves that capacitance, and its VGS (D3's level) rises ~30 mV, which
 * gives the min cell's M3 more VDS.
 XM4A OUT d3a VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
@@ -52,7 +52,7 @@ XMCLA vcla VBP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=4 ad=3.48 as=5.22 p
 XM1B VSS INB xb xb sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=6.96 as=4.64 pd=49.74 ps=33.16
 XM2B xb VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XM3B d3b xb OUT OUT sky130_fd_pr__nfet_01v8 W=12 L=0.25 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XM5B d3b VBP VDD VDD sky130_fd_pr__pfet_01v8 W=15.6 L=0.5 nf=4 ad=2.262 as=3.393 pd=16.76 ps=25.14
+XM5B d3b VBP VDD VDD sky130_fd_pr__pfet_01v8 W=21.8 L=0.5 nf=4 ad=3.161 as=4.742 pd=22.96 ps=34.44
 XM4B OUT d3b VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XMCB vclb vcn d3b VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XMCLB vclb VBP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74

@@ -141,3 +141,18 @@ them; all are schematic (no block is drawn yet).
   a fourth pole in the forward path: not one pole pair. The fit was dropped.
 - Next: a loop-gain reading needs an injection point in the loop; this stays open in
   signoff/pending (stability_max).
+
+## Core offset of +42 mV at ff_hot (core and dcsign benches)
+- Seen: core bench, ff_hot: core_offset_mv +42 (tt near 0); dcsign at ff_hot gave
+  V(AVGN) - V(AVGP) = -34 mV at code 0 (sign of DR1 lost), and the function bench at
+  ff_hot saw SD high in the no-signal window.
+- Cause: two things that only the fast, hot, high-supply corner shows. The max cell's
+  level-shift devices (M3) saw a different VDS from the min cell's, so their currents
+  parted with the supply; and the loser clamp at L=0.15 leaked about 25 uA through DIBL at
+  ff_hot, all into one side.
+- Fix: a cascode (MK, W=24 L=0.15) on each M3 drain of the max cell, its gate from a
+  replica stack, so M3's VDS follows the min cell's; clamp and its replica at L=0.5; the min
+  cell's M5 at W=21.8 to centre the offset; the max sink M6 in 2 um fingers.
+- After: core_offset_mv +3.2 tt, -3.5 ss_cold, +9.6 ff_hot; dcsign ff_hot code 0 -2.3 mV
+  (still missed, stays in signoff/pending), steps met; function_typical 441.6 ns at tt
+  (schematic, `signoff sim signoff/okalinksense.toml function --corner tt`).
