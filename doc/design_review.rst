@@ -24,6 +24,15 @@ its offset within the trim range. Run that shows it: the ``function`` bench's no
 Not yet run: the same window over the 20 mismatch seeds at the trimmed code (stage 2; listed in
 signoff/pending).
 
+Seen in the 20-seed ``threshold`` run (``signoff run signoff/okalinksense.toml``, commit
+358923f): at mismatch seed 17 the trim's first step (code 16) found SD high in the no-signal
+part of the run, and the bench stopped with an error. The saved waveform shows AVGN 1.8 V above
+AVGP in power-down, then falling; SD rose at about 299 ns, when V(AVGN) - V(AVGP) was still
++12 mV, and stayed high with the difference settling near -7 mV. This is not the wake pulse of
+this case (the held rails did their part): the seed's offset lies beyond the threshold of code
+16, so SD is high in steady state with no signal. It is counted among the six seeds out of the
+DAC's reach under trimmed_threshold in signoff/pending.
+
 Case 2: rows that require the extracted core
 --------------------------------------------
 
