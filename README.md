@@ -43,19 +43,6 @@ V-to-I pair feeds AVGP, the OUTMAX-gated drain and IDAC feed AVGN; SD = 1 when
 V(AVGP) - V(AVGN) exceeds the comparator's upper trip. At zero input V(AVGN) - V(AVGP) =
 IDAC x RL > 0, rising with the code: a higher code is a higher threshold.
 
-## Tools and commands
-
-The project needs `signoff`, the project's sign-off command (`signoff help`), with ngspice 45,
-Python 3.11 with numpy and pytest, make, and the SKY130 kit under `$PDK_ROOT`. Only a last line
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every item that
-failed is listed in signoff/pending.
-
-    make demo    # the function bench at tt: the macro wakes, asserts on 1.25 Gb/s, deasserts
-    make test    # the test command: pytest, signoff run on each configuration in signoff/,
-                 # then the pending list and each bench's wall time
-
-CI (`.ci/run`) installs what it uses and runs `make test`.
-
 ## Results
 
 Every figure here is from schematics (no block is drawn yet); none is from the model (not
@@ -89,7 +76,20 @@ Stretch rows (printed, gate nothing): held_code_threshold_stretch 84.9 mVppd at 
 Core bench (run B; no row): core_offset_mv +3.2 tt, -3.5 ss_cold, +9.6 ff_hot;
 core_bw_max_ghz 0.92 tt, 0.98 ss_cold, 0.80 ff_hot; core_bw_min_ghz 2.78 tt, 3.16 ss_cold,
 2.45 ff_hot; handover_ps at 30 mV 1163 tt, 1193 ss_cold, 1155 ff_hot. The max cell's
-bandwidth and hand-over are the cause of the rate_1g25 figure.
+bandwidth and hand-over are the likely cause of the rate_1g25 figure (not yet shown by a run).
+
+## Tools and commands
+
+The project needs `signoff`, the project's sign-off command (`signoff help`), with ngspice 45,
+Python 3.11 with numpy and pytest, make, and the SKY130 kit under `$PDK_ROOT`. Only a last line
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every item that
+failed is listed in signoff/pending.
+
+    make demo    # the function bench at tt: the macro wakes, asserts on 1.25 Gb/s, deasserts
+    make test    # the test command: pytest, signoff run on each configuration in signoff/,
+                 # then the pending list and each bench's wall time
+
+CI (`.ci/run`) installs what it uses and runs `make test`.
 
 ## Blocks
 
