@@ -191,8 +191,22 @@ def test_parse_figures():
         measure.parse_figures("x = 1\nx = 2\n")
 
 
-def test_read_ascii_raw():
-    data = measure.read_raw(CASES / "step_ascii.raw")
+STEP_POINTS = [(0.0, 0.0, 1.8), (1e-7, 0.0, 0.0), (3e-6, 0.0, 0.0), (3.0000001e-6, 1.8, 0.0),
+               (7e-6, 1.8, 0.0), (7.0000001e-6, 0.0, 0.0)]   # SD up at 3 us, down at 7 us
+
+
+def write_ascii_raw(path, points, n=None):
+    """An ngspice ASCII raw file of time, v(sd), v(pd); n overrides the point count."""
+    head = ["Title: * synthetic", "Date: (none)", "Plotname: Transient Analysis", "Flags: real",
+            "No. Variables: 3", f"No. Points: {len(points) if n is None else n}", "Variables:",
+            "\t0\ttime\ttime", "\t1\tv(sd)\tvoltage", "\t2\tv(pd)\tvoltage", "Values:"]
+    body = [f" {i}\t{t:.9e}\n\t{sd}\n\t{pd}" for i, (t, sd, pd) in enumerate(points)]
+    path.write_text("\n".join(head + body) + "\n")
+    return path
+
+
+def test_read_ascii_raw(tmp_path):
+    data = measure.read_raw(write_ascii_raw(tmp_path / "step.raw", STEP_POINTS))
     assert sorted(data) == ["time", "v(pd)", "v(sd)"]
     t, sd = data["time"], data["v(sd)"]
     assert measure.first_crossing(t, sd, 0.9, "rise") == pytest.approx(3.00000005e-6)
@@ -230,8 +244,9 @@ def test_read_binary_raw_and_garbled(tmp_path):
         measure.read_raw(tmp_path / "text.raw")
 
 
-def test_read_ascii_raw_garbled():
+def test_read_ascii_raw_garbled(tmp_path):
     with pytest.raises(MeasureError, match="truncated or garbled"):
-        measure.read_raw(CASES / "truncated_ascii.raw")
+        measure.read_raw(write_ascii_raw(tmp_path / "cut.raw", STEP_POINTS[:-1], n=len(STEP_POINTS)))
     with pytest.raises(MeasureError, match="NaN"):
-        measure.read_raw(CASES / "nan_ascii.raw")
+        nan = STEP_POINTS[:4] + [(7e-6, "nan", 0.0)] + STEP_POINTS[5:]
+        measure.read_raw(write_ascii_raw(tmp_path / "nan.raw", nan))
