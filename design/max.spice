@@ -1,7 +1,8 @@
 * okl_max: the max circuit of the okalinksense rectifier core, OUT = max(INA, INB).
 *
-* Two near-zero-offset followers (the reference thesis, chapter 4, after chapter 3,
-* sections 3.4-3.6) share OUT and one sink M6. Cell A (inputs INA) and cell B (INB)
+* Two near-zero-offset followers (K. Angkeaw, "CMOS Max-Min Circuits and Applications",
+* thesis, in translation: chapter 4, after chapter 3, sections 3.4-3.6) share OUT and
+* one sink M6. Cell A (inputs INA) and cell B (INB)
 * are identical; per cell:
 *   M1  PMOS level shifter, gate = input, body on its own source X: X = IN + VSG1.
 *   M2  its current source off VBP (20 uA).
@@ -134,6 +135,6 @@ XRKP vk VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.
 XRK2 vk vk k1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Min-cell pull-down replica near its tie density (10 uA in W=1.5 as ~90 uA in W=12).
 XRK1 k1 k1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* VK's wire to the four cascode gates (estimate).
+* VK's wire to the two cascode gates (estimate).
 CWVK vk VSS 3f
 .ends okl_max

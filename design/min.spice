@@ -1,6 +1,7 @@
 * okl_min: the min circuit of the okalinksense rectifier core, OUT = min(INA, INB).
 *
-* Two modified followers (the reference thesis, chapter 5) share OUT and one PMOS
+* Two modified followers (K. Angkeaw, "CMOS Max-Min Circuits and Applications",
+* thesis, in translation: chapter 5) share OUT and one PMOS
 * pull-up M10. The level shifter M1/M2 and the follower M3 have the max cell's sizes
 * and densities (okl_max), so their VSG1 - VGS3 (the tie level of OUT) moves alike in
 * both circuits and cancels in OUTMAX - OUTMIN. Per cell:
@@ -23,7 +24,8 @@
 * here is W=21.8 against the max cell's W=24: its VSD is ~0.7 V larger (D3 ~0.75 V
 * against ~1.37 V), so channel-length modulation gives it ~7 % more current per um, and
 * the min clamp's tie leak adds to I3 here; W=21.8 centres the core offset over the
-* corners (+1.2 mV tt, +5.2 mV ff 85 C 1.98 V, -5.3 mV ss -40 C 1.62 V, DC runs).
+* corners (core bench core_offset_mv, schematic: +3.2 mV tt, +9.6 mV ff_hot, -3.5 mV
+* ss_cold). Unequal M5s compensate unequal VSD5; equal VSD5 would be the lasting fix.
 * Junction areas: 0.29 um x finger width per diffusion strip.
 .subckt okl_min VDD VSS INA INB VBN VBP OUT
 

@@ -156,3 +156,22 @@ them; all are schematic (no block is drawn yet).
 - After: core_offset_mv +3.2 tt, -3.5 ss_cold, +9.6 ff_hot; dcsign ff_hot code 0 -2.3 mV
   (still missed, stays in signoff/pending), steps met; function_typical 441.6 ns at tt
   (schematic, `signoff sim signoff/okalinksense.toml function --corner tt`).
+
+## Headroom at ff_hot lost with the cascode change (headroom bench, open)
+- Seen: headroom bench, ff_hot: min cell M4b's VDS - Vdsat from +12.0 mV (before the
+  max-cell cascode and the min cell's M5 at W=21.8) to -16.2 mV after it (whole sign-off
+  run, commit 358923f; schematic). tt 150.0 mV and ss_cold 40.3 mV (V-to-I tail).
+- Cause: not analysed yet. The min cell's M5 now carries about 61 uA instead of about
+  45 uA at tt, so the tie current through M4 rose; that is the first suspect.
+- Fix: open (stage 2, with the corners); listed in signoff/pending under headroom.
+
+## Six of 20 mismatch seeds outside the trim range (threshold bench, open)
+- Seen: 20-seed threshold run at tt (commit 358923f; schematic): 14 seeds trim to
+  58.9-60.6 mVppd; four are above 60 mVppd at code 0, one is below it at code 31, and at
+  one (seed 17) SD is high with no signal already at code 16. Untrimmed thresholds of the
+  seeds that trimmed run from 31 to 92 mVppd.
+- Cause (likely, not yet split by block): the comparator's offset, about 7 mV sigma
+  (above), and the core's offset mismatch, together wider than the DAC's range.
+- Fix: open (stage 2): a per-block offset run over the seeds first, then larger
+  comparator loads or core devices, and the DAC range last. Listed under
+  trimmed_threshold in signoff/pending.
