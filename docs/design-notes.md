@@ -43,7 +43,8 @@ them; all are schematic (no block is drawn yet).
   drain-voltage sensitivity and M5's output conductance do not cancel between the two.
 - Fix (first cut): M3 at L=0.25, and the min cell's M5 set to W=15.6 (max: W=24) for zero
   offset at tt. It does not track: about -11 mV at ss -40 C 1.62 V and +42 mV at ff 85 C
-  1.98 V (core bench, second pass). Open: equal M3 drain voltages in both cells.
+  1.98 V (core bench, second pass). Later fixed by a cascode in the max cell (see 'Core
+  offset of +42 mV at ff_hot').
 
 ## Min clamp drained from VDD, then a shared limiter (okl_min)
 - Seen: at 200 mV differential the clamp pushed 320 uA through the losing M3 and 416 uA
@@ -76,7 +77,9 @@ them; all are schematic (no block is drawn yet).
   the tie.
 - Cause: the clamp reference does not track the M4 tie current, (I6 - 2 I5)/2, a small
   difference of an NMOS and a PMOS mirror.
-- Fix (open): derive the reference from replicas of that difference.
+- Fix: the clamp and its replica at L=0.5, which removed the drain-voltage part of the leak
+  (1.4 uA at ff_hot; see 'Core offset of +42 mV at ff_hot'). A reference that tracks the M4
+  tie current has not been built.
 
 ## Comparator hysteresis from cross-coupled loads (okl_comp)
 - Seen (comparator bench, tt): cross-coupled NMOS loads on the pair's drains gave windows
