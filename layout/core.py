@@ -21,6 +21,7 @@ DIFF, TAP = (65, 20), (65, 44)
 NSDM, PSDM = (93, 44), (94, 20)
 LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
+VIA3, MET4 = (70, 44), (71, 20)
 MET3PIN = (70, 16)
 
 # placement: max a, min a, shared, min b, max b, left to right, so that each circuit's
@@ -138,13 +139,24 @@ def make_device_cells(devices):
 
 
 class Drawing:
-    def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
+    """Draws in row coordinates: y grows away from the channel in either row."""
+
+    def __init__(self, layout, cell, base=0.0, flip=False):
+        self.layout, self.cell, self.base, self.flip = layout, cell, base, flip
+
+    def y(self, y):
+        return self.base - y if self.flip else self.base + y
 
     def box(self, layer, x1, y1, x2, y2):
+        y1, y2 = self.y(y1), self.y(y2)
         index = self.layout.layer(*layer)
         self.cell.shapes(index).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)),
                                               um(max(x1, x2)), um(max(y1, y2))))
+
+    def instance(self, cell_index, x, y):
+        point = db.Point(um(x), um(self.y(y)))
+        trans = db.Trans(db.Trans.M0, point) if self.flip else db.Trans(point)
+        self.cell.insert(db.CellInstArray(cell_index, trans))
 
     def via1(self, x, y):
         # narrow in x so that vias on 0.44 um stripes clear each other
@@ -156,6 +168,11 @@ class Drawing:
         self.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.box(MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.box(MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def via3(self, x, y):
+        self.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box(MET4, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
     def tap(self, x1, x2, y, kind):
         # diffusion tap bar 0.5 um tall, contacted every 0.5 um to met1
@@ -217,71 +234,97 @@ def place(devices):
     for name in devices:
         halves.setdefault(side(name, devices), []).append(name)
     shared = [n for key, names in halves.items() if key[1] == "" for n in names]
-    max_a = group(devices, halves.get(("xmax", "A"), []))
-    min_a = group(devices, halves.get(("xmin", "A"), []))[::-1]
-    max_b = group(devices, halves.get(("xmax", "B"), []))[::-1]
-    min_b = group(devices, halves.get(("xmin", "B"), []))
-    return max_a + min_a + group(devices, shared) + min_b + max_b
+    return [group(devices, halves.get(("xmax", "A"), [])),
+            group(devices, halves.get(("xmin", "A"), []))[::-1],
+            group(devices, shared),
+            group(devices, halves.get(("xmin", "B"), [])),
+            group(devices, halves.get(("xmax", "B"), []))[::-1]]
 
 
-def main():
-    subckts = read_subckts(NETLIST)
-    ports = subckts[TOP]["ports"]
-    devices = {}
-    flatten(subckts, TOP, ports, "", devices)
+def gap(previous, kind):
+    if previous is None:
+        return 0.0
+    if kind == previous == "ni":
+        return 8.0
+    if "ni" in (kind, previous):
+        return 6.5
+    return 1.0 if kind == previous and kind in ("n", "p") else 2.5
 
-    islands = place(devices)
 
-    # dummies at both ends of every island on a supply well, all terminals on the body
+def add_dummies(devices, islands):
+    # both ends of every island on a supply well, all terminals on the body
     rows = []
-    for number, names in enumerate(islands):
+    for names in islands:
         kind, body = island_kind(devices, names)
         if kind in ("n", "p"):
-            for side, end in (("left", names[0]), ("right", names[-1])):
+            number = sum(1 for n in devices if n.startswith("dummy")) // 2
+            for end_side, end in (("left", names[0]), ("right", names[-1])):
                 dev = devices[end]
-                devices[f"dummy{number}{side}"] = dict(
+                devices[f"dummy{number}{end_side}"] = dict(
                     model=dev["model"], d=body, g=body, s=body, b=body,
                     w=dev["w"] / dev["nf"], l=dev["l"], nf=1)
             names = [f"dummy{number}left"] + names + [f"dummy{number}right"]
         rows.append(names)
-    islands = rows
+    return rows
 
-    keys = make_device_cells(devices)
-    layout = db.Layout()
-    layout.dbu = 1.0 / UM
-    for key in keys:
-        layout.read(str(WORK / f"{key}.gds"))
-    top = layout.create_cell(TOP)
-    draw = Drawing(layout, top)
-    geometry = {key: device_geometry(layout, layout.cell(key)) for key in keys}
 
-    straps = []          # (net, x, y_top)
-    x = 0.0
-    previous = None
-    for names in islands:
+class Row:
+    """One row of islands on one side of the channel."""
+
+    def __init__(self, draw, devices, geometry, layout):
+        self.draw, self.devices, self.geometry, self.layout = draw, devices, geometry, layout
+        self.x, self.previous, self.straps = 0.0, None, []
+        self.well = None        # open deep n-well: first device x, island tops, strips
+
+    def start(self, kind):
+        if kind != "ni":
+            self.close_well()
+        return self.x + gap(self.previous, kind)
+
+    def close_well(self):
+        if self.well is None:
+            return
+        draw = self.draw
+        # the ring's inner edge 0.4 um from each device, so that each isolated p-well is small
+        first, tops, strips = self.well
+        x1, y1, x2, y2 = first - 1.43, -1.43, self.x + 1.03, max(tops) + 1.73
+        draw.box(DNWELL, x1, y1, x2, y2)
+        for bx1, by1, bx2, by2 in ((x1 - 0.4, y1 - 0.4, x2 + 0.4, y1 + 1.03),
+                                   (x1 - 0.4, y2 - 1.03, x2 + 0.4, y2 + 0.4),
+                                   (x1 - 0.4, y1 - 0.4, x1 + 1.03, y2 + 0.4),
+                                   (x2 - 1.03, y1 - 0.4, x2 + 0.4, y2 + 0.4)):
+            draw.box(NWELL, bx1, by1, bx2, by2)
+        # n-well strips part the isolated p-wells that share this deep n-well
+        for sx in strips:
+            draw.box(NWELL, sx, y1 - 0.4, sx + 0.84, y2 + 0.4)
+        ring_tap_y = y2 - 0.55
+        draw.tap(x1 + 0.3, x2 - 0.3, ring_tap_y, "n")
+        draw.via1(x2 - 0.5, ring_tap_y + 0.25)
+        self.straps.append(("VDD", x2 - 0.5, draw.y(ring_tap_y + 0.25)))
+        self.x = x2 + 0.4
+        self.previous, self.well = "ni", None
+
+    def island(self, names, left):
+        draw, devices = self.draw, self.devices
         kind, body = island_kind(devices, names)
-        if previous is not None:
-            if kind == previous == "ni":
-                x += 8.0
-            elif "ni" in (kind, previous):
-                x += 6.5
-            else:
-                x += 1.0 if kind == previous and kind in ("n", "p") else 2.5
-        left = x
-        x += GATE_VIA_X + 0.4
+        if kind == "ni" and self.well is not None:
+            self.well[2].append(self.x)
+            left = self.x + 0.84 + 0.4 - GATE_VIA_X - 0.4
+        else:
+            self.close_well()
+        x = first = left + GATE_VIA_X + 0.4
         height = 0.0
         for name in names:
             dev = devices[name]
             key = device_key(dev)
-            geo = geometry[key]
+            geo = self.geometry[key]
             box = geo["box"]
             dx, dy = x - box.left / UM, -box.bottom / UM
-            top.insert(db.CellInstArray(layout.cell(key).cell_index(),
-                                        db.Trans(db.Point(um(dx), um(dy)))))
+            draw.instance(self.layout.cell(key).cell_index(), dx, dy)
             height = max(height, box.height() / UM)
 
-            # sources joined on met2 at the stripes' lower ends, drains on met3 at their
-            # upper ends, one strap each: a strap per stripe coupled source to drain
+            # sources joined on met2 at the stripes' channel ends, drains on met3 at their
+            # far ends, one strap each: a strap per stripe coupled source to drain
             sources = [dx + b.center().x / UM for b in geo["stripes"][0::2]]
             drains = [dx + b.center().x / UM for b in geo["stripes"][1::2]]
             low = dy + geo["stripes"][0].bottom / UM + 0.16
@@ -291,12 +334,12 @@ def main():
             for cx in sources:
                 draw.via1(cx, low)
             draw.box(MET2, min(sources) - 0.13, low - 0.16, max(sources) + 0.13, low + 0.16)
-            straps.append((dev["s"], sources[0], low))
+            self.straps.append((dev["s"], sources[0], draw.y(low)))
             if drains and high - low < 0.78:
                 # fingers too short for two bars: a strap on each drain stripe
                 for cx in drains:
                     draw.via1(cx, low)
-                    straps.append((dev["d"], cx, low))
+                    self.straps.append((dev["d"], cx, draw.y(low)))
             elif drains:
                 dxr = dx + box.right / UM + GATE_VIA_X
                 for cx in drains:
@@ -304,7 +347,7 @@ def main():
                     draw.via2(cx, high)
                 draw.box(MET3, min(drains) - 0.2, high - 0.2, dxr + 0.2, high + 0.2)
                 draw.via2(dxr, high)
-                straps.append((dev["d"], dxr, high))
+                self.straps.append((dev["d"], dxr, draw.y(high)))
 
             # gate pads joined by met1 bars, met2 strap on the left
             gx = dx + box.left / UM - GATE_VIA_X
@@ -319,34 +362,80 @@ def main():
                 draw.via1(gx, (y1 + y2) / 2)
                 ys.append((y1 + y2) / 2)
             draw.box(MET2, gx - 0.1, min(ys), gx + 0.1, max(ys))
-            straps.append((dev["g"], gx, max(ys)))
+            self.straps.append((dev["g"], gx, draw.y(min(ys))))
             x = dx + box.right / UM + DEVICE_GAP
         right = x - DEVICE_GAP + 1.2
         tap_y = height + 0.4
-        draw.tap(left, right + 0.16, tap_y, "n" if kind[0] == "p" else "p")
+        draw.tap(first + 0.2, right + 0.16, tap_y, "n" if kind[0] == "p" else "p")
         draw.via1(right, tap_y + 0.25)
-        straps.append((body, right, tap_y + 0.25))
-        x = right + 0.5
-
-        # wells
+        self.straps.append((body, right, draw.y(tap_y + 0.25)))
+        self.x = right + 0.5
         if kind[0] == "p":
-            draw.box(NWELL, left - 0.5, -0.5, x, tap_y + 1.0)
+            # the well hugs the devices and the tap: a well on a signal net loads it
+            draw.box(NWELL, first, 0.0, right + 0.34, tap_y + 0.68)
         if kind == "ni":
-            x1, y1, x2, y2 = left - 1.5, -1.5, x + 1.5, tap_y + 2.0
-            draw.box(DNWELL, x1, y1, x2, y2)
-            for bx1, by1, bx2, by2 in ((x1 - 0.4, y1 - 0.4, x2 + 0.4, y1 + 1.03),
-                                       (x1 - 0.4, y2 - 1.03, x2 + 0.4, y2 + 0.4),
-                                       (x1 - 0.4, y1 - 0.4, x1 + 1.03, y2 + 0.4),
-                                       (x2 - 1.03, y1 - 0.4, x2 + 0.4, y2 + 0.4)):
-                draw.box(NWELL, bx1, by1, bx2, by2)
-            ring_tap_y = y2 - 0.55
-            draw.tap(x1 + 0.3, x2 - 0.3, ring_tap_y, "n")
-            draw.via1(x2 - 0.5, ring_tap_y + 0.25)
-            straps.append(("VDD", x2 - 0.5, ring_tap_y + 0.25))
-            x = x2 + 0.4
-        previous = kind
+            self.x = right + 0.36
+            if self.well is None:
+                self.well = (first, [], [])
+            self.well[1].append(tap_y)
+        else:
+            self.previous = kind
 
-    # one met3 track row per net, packed left edge first
+
+def left_edge(spans, ports):
+    # one met3 track per net, packed left edge first
+    ends, track = [], {}
+    for net in sorted(spans, key=lambda n: spans[n][0]):
+        lo, hi = spans[net]
+        lo -= 2.0 if net in ports else 0.0
+        for i, end in enumerate(ends):
+            if end + 0.8 < lo:
+                ends[i], track[net] = hi, i
+                break
+        else:
+            ends.append(hi)
+            track[net] = len(ends) - 1
+    return track, len(ends)
+
+
+def main():
+    subckts = read_subckts(NETLIST)
+    ports = subckts[TOP]["ports"]
+    devices = {}
+    flatten(subckts, TOP, ports, "", devices)
+
+    # each group in two rows: p-channel devices above the channel, n-channel below it
+    groups = []
+    for islands in place(devices):
+        upper = [i for i in islands if island_kind(devices, i)[0][0] == "p"]
+        lower = [i for i in islands if island_kind(devices, i)[0][0] == "n"]
+        groups.append((add_dummies(devices, upper), add_dummies(devices, lower)))
+
+    keys = make_device_cells(devices)
+    layout = db.Layout()
+    layout.dbu = 1.0 / UM
+    for key in keys:
+        layout.read(str(WORK / f"{key}.gds"))
+    top = layout.create_cell(TOP)
+    geometry = {key: device_geometry(layout, layout.cell(key)) for key in keys}
+
+    # rows drawn about y = 0 first; the channel goes between them afterwards
+    upper_cell = layout.create_cell("upper")
+    lower_cell = layout.create_cell("lower")
+    rows = [Row(Drawing(layout, upper_cell), devices, geometry, layout),
+            Row(Drawing(layout, lower_cell, flip=True), devices, geometry, layout)]
+    for group_rows in groups:
+        starts = [row.start(island_kind(devices, islands[0])[0]) if islands else row.x
+                  for row, islands in zip(rows, group_rows)]
+        x = max(starts)
+        for row, islands in zip(rows, group_rows):
+            for number, names in enumerate(islands):
+                kind = island_kind(devices, names)[0]
+                row.island(names, x if number == 0 else row.start(kind))
+    for row in rows:
+        row.close_well()
+
+    straps = rows[0].straps + rows[1].straps
     spans = {}
     for net, sx, _ in straps:
         lo, hi = spans.get(net, (sx, sx))
@@ -354,38 +443,44 @@ def main():
     for port in ports:
         if port not in spans:
             raise SystemExit(f"layout: port {port} reaches no device")
-    rows = []
-    track = {}
-    for net in sorted(spans, key=lambda n: spans[n][0]):
-        lo, hi = spans[net]
-        lo_ext = lo - (2.0 if net in ports else 0.0)
-        for i, end in enumerate(rows):
-            if end + 0.8 < lo_ext:
-                rows[i] = hi
-                track[net] = i
-                break
-        else:
-            rows.append(hi)
-            track[net] = len(rows) - 1
-    channel_top = -2.2
+    track, count = left_edge(spans, ports)
+
+    # upper row 2.2 um above the first track, lower row 2.2 um below the last
+    upper_base = 0.0
+    first = -2.2
+    last = first - TRACK_PITCH * (count - 1)
+    lower_base = last - 2.2
+    draw = Drawing(layout, top)
+    for row_cell, base in ((upper_cell, upper_base), (lower_cell, lower_base)):
+        top.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(db.Point(0, um(base)))))
     for net, (lo, hi) in spans.items():
-        ty = channel_top - TRACK_PITCH * track[net]
+        ty = first - TRACK_PITCH * track[net]
         lo_ext = lo - (2.0 if net in ports else 0.0)
         draw.box(MET3, lo_ext - 0.2, ty - TRACK_W / 2, hi + 0.2, ty + TRACK_W / 2)
         if net in ports:
             draw.box(MET3PIN, lo_ext - 0.2, ty - TRACK_W / 2, lo_ext + 1.0, ty + TRACK_W / 2)
             top.shapes(layout.layer(*MET3PIN)).insert(
                 db.Text(net, db.Trans(db.Point(um(lo_ext + 0.4), um(ty)))))
-    for net, sx, sy in straps:
-        ty = channel_top - TRACK_PITCH * track[net]
-        draw.box(MET2, sx - 0.1, ty, sx + 0.1, sy)
+    # straps from the upper row on met2, from the lower row on met4, so that the two
+    # rows' straps may share an x
+    for net, sx, sy in rows[0].straps:
+        ty = first - TRACK_PITCH * track[net]
+        draw.box(MET2, sx - 0.1, ty, sx + 0.1, sy + upper_base)
         draw.via2(sx, ty)
+    for net, sx, sy in rows[1].straps:
+        ty = first - TRACK_PITCH * track[net]
+        draw.via2(sx, sy + lower_base)
+        draw.box(MET3, sx - 0.2, sy + lower_base - 0.2, sx + 0.2, sy + lower_base + 0.42)
+        draw.via3(sx, sy + lower_base)
+        draw.box(MET4, sx - 0.15, ty, sx + 0.15, sy + lower_base)
+        draw.via3(sx, ty)
+    top.flatten(1, True)
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUT))
     bbox = top.dbbox()
     print(f"layout: {OUT.relative_to(ROOT)} {len(devices)} devices, "
-          f"{bbox.width():.1f} x {bbox.height():.1f} um, {len(rows)} track rows")
+          f"{bbox.width():.1f} x {bbox.height():.1f} um, {count} track rows")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,8 @@ PNG = ROOT / "doc/core_layout.png"
 # layer, colour, dither pattern
 STYLE = [((64, 18), 0x806000, 2), ((64, 20), 0x20a020, 2), ((65, 20), 0x30c030, 0),
          ((65, 44), 0x909030, 0), ((66, 20), 0xd03030, 0), ((67, 20), 0xa060e0, 1),
-         ((68, 20), 0x3060ff, 1), ((69, 20), 0xe0a000, 1), ((70, 20), 0x40c0c0, 1)]
+         ((68, 20), 0x3060ff, 1), ((69, 20), 0xe0a000, 1), ((70, 20), 0x40c0c0, 1),
+         ((71, 20), 0xc04080, 1)]
 
 if not GDS.exists():
     sys.exit(f"png: {GDS} is missing; run the layout script first")
