@@ -128,7 +128,17 @@ set s_hmax1 = $&h1
 set s_hmin1 = $&h2
 set s_hmax2 = $&h3
 set s_hmin2 = $&h4
-set s_hw = $&hw
+* a final value at or below the tie level means the output never settled in the window,
+* so the crossing found is not a hand-over and none is printed
+if fmax1 > 0
+  if fmin1 > 0
+    if fmax2 > 0
+      if fmin2 > 0
+        set s_hw = $&hw
+      end
+    end
+  end
+end
 
 * rectification at speed, 200 and 60 mVppd: A/4 per pin, 1.25 Gb/s then 100 Mb/s
 alter @efp[gain] = 0.05

@@ -19,18 +19,17 @@ rsn sn inna 50
 * probed copies of okl_max and okl_min, each with a series voltage probe and a shunt
 * current probe where every loop of the circuit closes: between the sensing side of OUT
 * (follower sources and p-wells) and its driving side (pull-ups, pull-downs, sinks,
-* clamps, load). Keep them equal to design/max.spice and min.spice; only the copies carry
-* the schematic's wire-load estimates, since the drawn core is extracted elsewhere.
+* clamps, load). Keep them equal to design/max.spice and min.spice. Extracted devices are
+* renumbered, so the copies carry the drawn core's wiring as each net's total extracted
+* capacitance lumped to VSS (signoff extract signoff/okl_core.toml, typed in by hand).
 xmx VDD VSS inpa inna vbn vbp outmax okl_max_probe
 xmn VDD VSS inpa inna vbn vbp outmin okl_min_probe
 
-* okl_core wire loads, top-level loads and the next stage
-cwinpa inpa VSS 8f
-cwinna inna VSS 8f
-cwomax outmax VSS 8f
-cwomin outmin VSS 8f
-cwvbn vbn VSS 15f
-cwvbp vbp VDD 15f
+* extracted core wiring on the ports, top-level loads and the next stage
+cwinpa inpa VSS 24f
+cwinna inna VSS 22f
+cwvbn vbn VSS 123f
+cwvbp vbp VDD 104f
 cwmax outmax VSS 10f
 cwmin outmin VSS 10f
 xv VDD VSS vbp pd outmax outmin avgp avgn okl_vtoi
@@ -72,17 +71,23 @@ XRK2 vk vk k1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8
 XRK1 k1 k1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRPD vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRPS vcp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWOUT OUT VSS 5f
-CPWA os VSS 5f
-CPWB os VSS 5f
-CWXA xa VSS 6f
-CWXB xb VSS 6f
-CWDA d3a VSS 2f
-CWDB d3b VSS 2f
-CWGA g4a VSS 2f
-CWGB g4b VSS 2f
-CWVK vk VSS 3f
-* probe: follower sources, shifter drains and p-wells (os) against the rest of OUT
+CWOUT OUT VSS 74f
+CPWA os VSS 7f
+CPWB os VSS 7f
+CWXA xa VSS 44f
+CWXB xb VSS 45f
+CWCA ca VSS 35f
+CWCB cb VSS 36f
+CWMA m3a VSS 15f
+CWMB m3b VSS 12f
+CWDA d3a VSS 32f
+CWDB d3b VSS 33f
+CWGA g4a VSS 30f
+CWGB g4b VSS 29f
+CWVK vk VSS 59f
+CWVC vcp VSS 50f
+CWVL vclp VSS 43f
+* probe: follower sources and p-wells (os) against the rest of OUT
 vprb os OUT dc 0 ac 0
 iprb 0 os dc 0 ac 0
 .ends okl_max_probe
@@ -119,14 +124,21 @@ XRK2 vk vk k1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8
 XRK1 k1 k1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRPD vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRPS vcp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWOUT OUT VSS 5f
-CPWA os VSS 5f
-CPWB os VSS 5f
-CWXA xa VSS 6f
-CWXB xb VSS 6f
-CWDA d3a VSS 2f
-CWDB d3b VSS 2f
-* probe: follower sources, shifter drains and p-wells (os) against the rest of OUT
+CWOUT OUT VSS 53f
+CPWA os VSS 7f
+CPWB os VSS 7f
+CWXA xa VSS 46f
+CWXB xb VSS 44f
+CWCA ca VSS 39f
+CWCB cb VSS 36f
+CWMA m3a VSS 14f
+CWMB m3b VSS 12f
+CWDA d3a VSS 19f
+CWDB d3b VSS 26f
+CWVK vk VSS 29f
+CWVC vcp VSS 42f
+CWVN vcn VSS 28f
+* probe: follower sources and p-wells (os) against the rest of OUT
 vprb os OUT dc 0 ac 0
 iprb 0 os dc 0 ac 0
 .ends okl_min_probe

@@ -101,8 +101,9 @@ the extracted core in the whole macro unless an entry says otherwise.
      - Middlebrook loop gain, a series voltage probe and a shunt current probe at OUT in
        probed copies of the cells inside the bench, at the tie and with one winner.
      - ``stability_max``, ``stability_min``
-     - met on the schematic copies with estimated wire loads (run A); not yet judged with
-       the extracted capacitance (signoff/pending, stability_extracted)
+     - met on the schematic copies, which carry each net's extracted capacitance lumped to
+       VSS (run B); the coupling between nets is not represented (signoff/pending,
+       stability_extracted)
    * - S8
      - V-to-I tails at 10 uA and a wider pair; DAC base current against the core offset.
      - ``headroom``, ``dc_sign_code0`` at every corner

@@ -52,7 +52,8 @@ the make targets of the runs outside CI and an unused constant of the layout scr
 the same figures. Each run makes `signoff run` on both configurations, each ending SIGNOFF OPEN
 with every failing item in signoff/pending. In signoff/okalinksense.toml the core is the drawn one, extracted (capacitance
 only), and the other blocks are schematics; "extracted core" below means that mix. The
-stability rows use probed schematic copies of the core cells with estimated wire loads, and the
+stability rows use probed schematic copies of the core cells carrying each net's extracted
+capacitance lumped to VSS, and the
 headroom row takes its operating point on the core's schematic cells. No figure comes from a
 model (stage 3).
 
@@ -150,12 +151,17 @@ side and SD is low.
 
 `layout/core.py` draws okl_core into build/gds/okl_core.gds when the project is built (the
 GDS is never committed). The devices come from Magic's generators, and klayout.db places them
-in one row of islands, each island one well: the max circuit's half a, the min circuit's half
-a, the shared bias devices, then the min and max circuits' halves b mirrored, so each matched
-group has its centroid in the middle of the row. Every device has the same orientation, the
-islands on a supply well carry dummies at both ends, and the followers with their body on
-their source sit in isolated p-wells over deep n-well. Each island has its own well or
-substrate tap. Nets run on metal3 tracks below the row, and every port is labelled on metal3.
+in two rows of islands about a shared routing channel, p-channel devices above it and
+n-channel devices below it, each island one well. Left to right the groups are the max
+circuit's half a, the min circuit's half a, the shared bias devices, then the min and max
+circuits' halves b mirrored, so each matched group has its centroid in the middle of the cell,
+and each group starts at the same x in both rows. Every device in a row has the same
+orientation, the islands on a supply well carry dummies at both ends, and the followers with
+their body on their source sit in isolated p-wells over deep n-well. Neighbouring isolated
+p-wells share one deep n-well, parted by n-well strips. Wells are drawn tight to their
+devices, because a well on a signal net loads that net. Each island has its own well or
+substrate tap. Nets run on metal3 tracks in the channel, reached on metal2 from the upper row
+and on metal4 from the lower row, and every port is labelled on metal3.
 
 ![okl_core layout](doc/core_layout.png)
 

@@ -348,17 +348,43 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
 ## Extracted core slower than its schematic (okl_core, open)
 - Seen: core bench, tt, extracted core in the whole macro: rectification ratio 0.121 at
   200 mVppd and 0.041 at 60 mVppd, hand-over 1923 ps, max bandwidth 0.40 GHz, against 0.290,
-  0.121 and 1803 ps on the schematic with its estimated wire loads. The function bench at
-  ff_hot then missed the 200 mVppd assert.
-- Cause: the wire-load estimates (2 fF on D3, 6 fF on X, about 20 fF on OUT) were far below
-  the extraction (about 30 fF on D3, 47 fF on X, 110 fF on OUTMAX). The core is one row of
-  islands with its nets on metal3 tracks below, so OUTMAX, INPA and INNA run the length of
-  the row (546 um) side by side, and each D3 node couples to OUTMAX and to the clamp
-  reference.
-- Tried: track pitch from 0.8 to 1.6 um cut OUTMAX from 149 to 110 fF and D3 from 41 to
-  33 fF, but moved the ratio only from 0.120 to 0.121. Open: a two-row placement with the
-  max and min halves folded about the middle, and a core that keeps the 0.29 schematic ratio
-  with 30 fF on D3.
+  0.121 and 1803 ps on the schematic with its estimated wire loads. The function bench then
+  missed the 200 mVppd assert at every corner.
+- Cause: the extracted wiring, about 30 fF on each D3 node, 45 fF on each X, 88 fF on OUTMAX.
+  It is mostly local to the devices and their wells, not the track length. The same
+  extracted devices with every wiring capacitor deleted give 0.329, and deleting one group at
+  a time gives 0.240 (D3), 0.212 (X), 0.181 (bias lines), 0.176 (C and G4), 0.160 (INPA and
+  INNA) and 0.145 (OUT). Folding the one-row layout (546 by 40 um) into two rows about a
+  shared channel (254 by 53 um), with isolated p-wells sharing deep n-wells and wells drawn
+  tight, cut the area by 40 % but moved the ratio only from 0.121 to 0.120 and D3 from 33 to
+  32 fF. The two-row layout is kept.
+- Mechanism (waveforms of the 1.25 Gb/s chain, tt): each D3 node is a slewing triangle of
+  about 0.4 V that lags the input by half a bit. The max loop's gain-bandwidth is
+  gm4 x A7 / C(D3), and M4 at W=4 L=1 carries 25 uA at a VSG of 1.3 to 1.6 V, so gm4 is near
+  0.1 mS and the loop is near 135 MHz. The X node's pull-up is M2's 38 uA into about 80 fF.
+  The min circuit's loser injects its clamp current into OUTMIN, so its winner's D3 travels
+  about 0.3 V between the clamp and the level at which M4 sinks that current. The max cell b
+  stays the loser through the whole pattern, because the difference of the two D3 nodes has
+  no restoring force.
+- Tried (core bench at tt on the extracted core unless stated, working-tree variants, ratio
+  at 200 mVppd): all bias currents 1.3 times 0.183 (806 uA); M2 and MS doubled 0.213
+  (875 uA); 1 pF on every bias line 0.143; the max clamp replica at a quarter and a half of
+  M4's density 0.139 and 0.131; max M4 W=16 L=0.5 0.151 (max bandwidth 0.65 GHz) but the
+  one-winner phase margin fell to 37.5 deg (stability bench with extracted loads); the min
+  fixed sink halved -0.04 for the min circuit alone; min M4 W=4 0.180 with k 0.80; the
+  cascode gate VK lowered 0.186 with k 0.77; a density-matched max clamp 0.119.
+- Best found (variant G8: max M4 W=8 L=0.5, M5 and MP W=32, max M6 W=36, min M6 W=20, min M4
+  W=4, M1 W=32, M2 W=20, MS W=14, M9 out of its isolated p-well, max clamp and replica W=2):
+  0.298 at tt, 0.186 at ff_hot and 692 uA. Variant G7 (G8 with M9 in its well) asserted on
+  the function bench at tt (645 ns), and no variant asserted at ss_cold or ff_hot. G8 broke three rows that are met: the max one-winner phase margin 36.9 deg at
+  ss_cold, the code-0 sign at ff_hot (-1.44 mV, dcsign bench) and the hysteresis over the
+  trimmed seeds (2.03 to 5.45 dB, threshold bench, 20 seeds, tt), the last through k 0.83.
+  Cutting M4 to W=6 and the V-to-I pair to W=48 brought the margin back to 45.1 deg at tt,
+  48.0 at ss_cold and 49.4 at ff_hot, with the function met at tt (838 ns), but left the sign
+  and the hysteresis. A min clamp reference that fixes the sign (RN1 W=6 to 10) loses the tt assert.
+  The core is therefore left as it was, and the rows stay open. A faster min circuit needs a
+  loser that does not feed its clamp current into OUTMIN, which is a change of the buffer,
+  not of its sizes.
 
 ## Wake preset released too early with the extracted core (okl_vtoi)
 - Seen: function bench, ff_hot, extracted core: SD high for about 150 ns in the no-signal
