@@ -432,3 +432,15 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
   the VBP sink XMNP); with the extracted core in place, core devices are renumbered too.
 - Fix: the device list follows the cells' names, and the bench takes its operating point on
   the core's own schematic cells (okl_core_op), which an operating point sees exactly.
+
+## One seed out of the trim range with the two-row layout (threshold bench, open)
+- Seen: CI run B (commit d453a4a, clean clone): sample 18 of the 20-seed threshold run did
+  not assert at 60 mVppd at code 16, 8, 4, 2 or 1, and the trim ended at code 0. In run A, on
+  the one-row layout, all 20 seeds trimmed at codes 9 to 28.
+- Cause: the two-row layout extracts the same 238 devices in another order, so each seed
+  draws its mismatch differently, and one draw lands beyond the DAC's low end. The low end
+  cannot simply move down, because the base current also holds the code-0 sign at ff_hot
+  (0.28 mV in run A).
+- Open: the seed stays in as a listed miss (trimmed_threshold and hysteresis_seeds in
+  signoff/pending). Its untrimmed threshold has not been measured yet.
+
