@@ -83,9 +83,10 @@ the extracted core in the whole macro unless an entry says otherwise.
      - Comparator pair at 200 um^2 a device, long V-to-I tails, RSS table in the design
        notes.
      - ``trimmed_threshold`` (untrimmed threshold printed per seed), ``comp_offset``
-     - trimmed_threshold met: 20 of 20 seeds at 56.3-59.9 mVppd, codes 9-28, so at least
-       3 codes to spare; comp_offset met (1.08 mV, 2.8 mVppd at the input); the untrimmed
-       sigma is 10.3 mVppd against the 8 mVppd aim, mainly the core (run A)
+     - run A (one-row layout): trimmed_threshold met, 20 of 20 seeds at 56.3-59.9 mVppd, codes 9-28.
+       Run C (two-row layout): sample 18 out of the trim range, trimmed_threshold pending
+       (design notes, 'One seed out of the trim range with the two-row layout'); comp_offset
+       met, 1.08 mV
    * - S5
      - Both averagers held at VSS in power-down, released by a timer after the bias and the
        core have settled, then kicked to about their operating levels with AVGN higher.
@@ -102,7 +103,8 @@ the extracted core in the whole macro unless an entry says otherwise.
        probed copies of the cells inside the bench, at the tie and with one winner.
      - ``stability_max``, ``stability_min``
      - met on the schematic copies, which carry each net's extracted capacitance lumped to
-       VSS (run B); the coupling between nets is not represented (signoff/pending,
+       VSS (run C: 64.0-66.3 and 59.4-77.0 deg); the coupling between nets is not
+       represented (signoff/pending,
        stability_extracted)
    * - S8
      - V-to-I tails at 10 uA and a wider pair; DAC base current against the core offset.

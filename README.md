@@ -46,11 +46,10 @@ IDAC x RL > 0, rising with the code: a higher code is a higher threshold.
 
 ## Results
 
-Run A is `.ci/run` (which runs `make test`) on a clean clone of commit 7448353 with an empty
-HOME. The same run on commit e0b924c, whose changes are documents, comments, the pending list,
-the make targets of the runs outside CI and an unused constant of the layout script, printed
-the same figures. Each run makes `signoff run` on both configurations, each ending SIGNOFF OPEN
-with every failing item in signoff/pending. In signoff/okalinksense.toml the core is the drawn one, extracted (capacitance
+Run C is `.ci/run` (which runs `make test`) on a clean clone of commit 5a53446 with an empty
+HOME, with the core in its two-row layout. Each run makes `signoff run` on both
+configurations, each ending SIGNOFF OPEN with every failing item in signoff/pending. Run A
+(commit 7448353, one-row layout) is quoted where this run printed no figure. In signoff/okalinksense.toml the core is the drawn one, extracted (capacitance
 only), and the other blocks are schematics; "extracted core" below means that mix. The
 stability rows use probed schematic copies of the core cells carrying each net's extracted
 capacitance lumped to VSS, and the
@@ -59,16 +58,16 @@ model (stage 3).
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
-| trimmed_threshold | 51-69 mVppd, 20 seeds | 56.3-59.9 mVppd, codes 9-28 | tt, 20 seeds | extracted core | met |
+| trimmed_threshold | 51-69 mVppd, 20 seeds | sample 18 out of the trim range (trim ended at code 0); run A 56.3-59.9 mVppd, codes 9-28 | tt, 20 seeds | extracted core | unmet, pending |
 | held_code_threshold | 42-78 mVppd | 58.0 tt, 54.9 ss_cold, 64.8 ff_hot | all three | extracted core | met |
 | hysteresis | 1.5-6 dB | 2.82 tt, 2.53 ss_cold, 2.82 ff_hot | all three | extracted core | met |
-| rate_1g25 | -2 to 2 dB | 14.97 dB | ss_cold | extracted core | unmet, pending |
+| rate_1g25 | -2 to 2 dB | 14.44 dB | ss_cold | extracted core | unmet, pending |
 | wake | at most 300 ns | no assert on the 1.25 Gb/s burst | all three | extracted core | unmet, pending |
-| supply_active | at most 1000 uA | 753.6 uA | tt | extracted core | met |
+| supply_active | at most 1000 uA | 754.7 uA | tt | extracted core | met |
 | supply_powerdown | at most 2 uA | 1.26 uA | tt | extracted core | met |
 | function_typical, function | at most 1000 ns | no assert on the 200 mVppd 1.25 Gb/s burst | all three | extracted core | unmet, pending |
-| stability_max | at least 45 deg | 52.7-64.8 deg | all three | schematic copies | met |
-| stability_min | at least 45 deg | 51.7-70.4 deg | all three | schematic copies | met |
+| stability_max | at least 45 deg | 64.0-66.3 deg | all three | schematic copies, extracted loads | met |
+| stability_min | at least 45 deg | 59.4-77.0 deg | all three | schematic copies, extracted loads | met |
 | model_agreement | at most 10 % | no model yet | - | - | not built, pending |
 | headroom (project) | at least 50 mV | -38.2 tt, -25.0 ss_cold, -458.1 ff_hot | all three | schematic core | unmet, pending |
 | dc_sign_code0 (project) | above 0 mV | 0.28 mV at ff_hot (worst), up to 2.08 | all three | extracted core | met |
@@ -76,28 +75,29 @@ model (stage 3).
 | dac_drift (project) | within 3 % | -0.54 to +0.63 % | all three | schematic | met |
 | dac_settle (project) | at most 50 ns | 23.6-31.4 ns | all three | schematic | met |
 | rect_ratio_60 (project) | at least 0.81 | 0.041 tt, 0.027 ss_cold, 0.031 ff_hot | all three | extracted core | unmet, pending |
-| handover (project) | at most 75 ps | 1923 tt, 1880 ss_cold, 2044 ff_hot | all three | extracted core | unmet, pending |
+| handover (project) | at most 75 ps | not measured: OUTMAX not settled 1.9 ns after the swap | all three | extracted core | unmet, pending |
 | dead_zone_k (project) | at least 0.9 | 0.887 tt, 0.873 ss_cold, 0.867 ff_hot | all three | extracted core | unmet, pending |
 | hysteresis_band (project) | 2.4-3.6 dB | 2.53-2.82 dB | all three | extracted core | met |
-| hysteresis_seeds (project) | 2-4.5 dB, 20 seeds | 2.27-4.02 dB | tt, 20 seeds | extracted core | met |
+| hysteresis_seeds (project) | 2-4.5 dB, 20 seeds | no value for sample 18 (not trimmed); run A 2.27-4.02 dB | tt, 20 seeds | extracted core | unmet, pending |
 | comp_offset (project) | sigma at most 1.16 mV | 1.08 mV over 20 seeds | tt | schematic | met |
 | okl_core: dead_zone_k | at least 0.9 | 0.856-0.886 | all three | extracted core alone | unmet, pending |
 
-The untrimmed threshold (code 16) over the 20 seeds runs from 37.8 to 76.3 mVppd, mean 59.5
-and sigma 10.3 mVppd (run A). The okl_core configuration passes DRC (KLayout and Magic), LVS
-and extraction, and its planted layout fault is caught by LVS; the planted circuit fault is
-caught by dc_sign_step at every corner (run A).
+The untrimmed threshold (code 16) over the 20 seeds ran from 37.8 to 76.3 mVppd, mean 59.5
+and sigma 10.3 mVppd in run A; run C printed no spread, because sample 18 stops the threshold
+bench. The okl_core configuration passes DRC (KLayout and Magic), LVS and extraction, and its
+planted layout fault is caught by LVS; the planted circuit fault is caught by dc_sign_step at
+every corner (run C).
 
 Stretch rows (printed, gate nothing): held_code_threshold_stretch 54.9 mVppd at ss_cold (54-66),
 met; wake_stretch not measured.
 
-Core bench (run A, extracted core): core_offset_mv 2.24 tt, 1.14 ss_cold, 2.98 ff_hot;
-core_bw_max_ghz 0.40 / 0.41 / 0.35; core_bw_min_ghz 0.46 / 0.67 / 0.26; rect_ratio_200 0.121 /
-0.117 / 0.087. On the schematic core with its estimated wire loads the same bench gave
+Core bench (run C, extracted core): core_offset_mv 2.24 tt, 1.14 ss_cold, 2.98 ff_hot;
+core_bw_max_ghz 0.40 / 0.41 / 0.35; core_bw_min_ghz 0.57 / 0.77 / 0.30; rect_ratio_200 0.120 /
+0.118 / 0.086. On the schematic core with its estimated wire loads the same bench gave
 rect_ratio_200 0.290 and rect_ratio_60 0.121 at tt, and the function bench asserted at every
 corner (response_ns 688 tt, 765 ss_cold, 755 ff_hot; `signoff sim` runs of the working tree,
-doc/design-notes.md). The gap is the wiring capacitance of the drawn core, which is the open
-item of the next pass.
+doc/design-notes.md). The gap is the drawn core's wiring and well capacitance at its
+high-impedance nodes; the sizing variants tried so far are in the design notes.
 
 ## Tools and commands
 
@@ -182,7 +182,7 @@ status in doc/design_review.rst.
 | DR1 | sign between V-to-I and comparator | `dcsign` bench: V(AVGN) - V(AVGP) at zero input at codes 0, 16, 31 and its step; project rows `dc_sign_code0`, `dc_sign_step`, `dc_sign_step_high` | met at every corner (run A) |
 | DR2 | stack headroom at low supply and cold | `headroom` bench (project row `headroom`, at least 50 mV) | unmet at every corner in core devices (run A), pending |
 | DR3 | power-down state, false SD on wake | `function` bench's no-signal window (100-600 ns; no figure if SD rises); second review case 1 (doc/design_review.rst) | no SD in the window at every corner (run A); met over 20 seeds at their trimmed codes (make wake-seeds, doc/outside-runs.md) |
-| DR4 | DAC step and range against mismatch | `threshold` prints code and untrimmed_mvppd per corner and seed | printed (run A): tt code 14, untrimmed 63.2 mVppd; 20 of 20 seeds trimmed, codes 9-28 |
+| DR4 | DAC step and range against mismatch | `threshold` prints code and untrimmed_mvppd per corner and seed | printed (run A): tt code 14, untrimmed 63.2 mVppd; 20 of 20 seeds trimmed, codes 9-28. Run C (two-row layout): sample 18 out of the range, pending |
 | DR5 | trim with hysteresis and memory | tests/test_trim.py (synthetic comparator: exact landing, swapped polarity, missing result, end of range, no reset lands wrong); one mismatch draw: tests/test_ngspice.py | tests pass (make test) |
 | DR6 | held-level stop and the coupling corner | `function` bench's held-level stop (deassert_held_ns) | not measured with the extracted core, which gives no assert (run A; pending under function) |
 | DR7 | power-up settling of VCM | `powerup` bench (`make powerup`, outside CI) | run (doc/outside-runs.md): SD quiet through the ramp, no assert after the release with the extracted core, pending |

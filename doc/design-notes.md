@@ -442,5 +442,6 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
   cannot simply move down, because the base current also holds the code-0 sign at ff_hot
   (0.28 mV in run A).
 - Open: the seed stays in as a listed miss (trimmed_threshold and hysteresis_seeds in
-  signoff/pending). Its untrimmed threshold has not been measured yet.
-
+  signoff/pending). In its code-1 trial (CI run B's saved waveform) AVGP - AVGN reached only
+  +0.75 mV at the end of the 0.8 us trial, short of the comparator's trip. How many codes it
+  misses by, and its untrimmed threshold, have not been measured.
