@@ -433,6 +433,18 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
 - Fix: the device list follows the cells' names, and the bench takes its operating point on
   the core's own schematic cells (okl_core_op), which an operating point sees exactly.
 
+## Two-row core layout failed DRC at first (layout/core.py)
+- Seen: signoff run signoff/okl_core.toml on the first two-row draw: a cycle of straps in the
+  channel (upper and lower straps at one x), then metal3 minimum area and metal4 spacing at
+  the lower row's strap feet, P+ tap straddling deep n-well and n-well spacing at the shared
+  deep n-wells.
+- Cause: both rows strapped on metal2, so two nets could need the same x; the lower row's
+  via stacks left lone 0.4 um metal3 squares; a group's start was computed before the open
+  deep n-well was closed.
+- Fix: lower-row straps on metal4 (no strap order needed), metal3 feet 0.4 by 0.62 um, and
+  the deep n-well closed before the next group's start is taken. DRC, LVS and the layout
+  fault pass (run C).
+
 ## One seed out of the trim range with the two-row layout (threshold bench, open)
 - Seen: CI run B (commit d453a4a, clean clone): sample 18 of the 20-seed threshold run did
   not assert at 60 mVppd at code 16, 8, 4, 2 or 1, and the trim ended at code 0. In run A, on
