@@ -8,7 +8,8 @@ xmt tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66
 xrd1 tail s1 VSS sky130_fd_pr__res_high_po W=2 L=6
 xrd2 tail s2 VSS sky130_fd_pr__res_high_po W=2 L=6
 xm1 a AVGP s1 VDD sky130_fd_pr__pfet_01v8 W=800 L=0.25 nf=80 ad=116 as=119 pd=823 ps=844
-xm2 b AVGN s2 VDD sky130_fd_pr__pfet_01v8 W=800 L=0.25 nf=80 ad=116 as=119 pd=823 ps=844
+* 5 % wider, so the assert trip sits near zero and the trim range is centred
+xm2 b AVGN s2 VDD sky130_fd_pr__pfet_01v8 W=840 L=0.25 nf=84 ad=121.8 as=124.9 pd=864.2 ps=886.2
 
 * diode loads and their copies
 * W/L=1 for a high overdrive, so the copies match at a small gate area

@@ -139,13 +139,14 @@ def make_device_cells(devices):
 
 
 class Drawing:
-    """Draws in row coordinates: y grows away from the channel in either row."""
+    """Draws into one cell. Flipped, y grows downwards, so that the lower row is drawn
+    with y growing away from the channel as the upper row is."""
 
-    def __init__(self, layout, cell, base=0.0, flip=False):
-        self.layout, self.cell, self.base, self.flip = layout, cell, base, flip
+    def __init__(self, layout, cell, flip=False):
+        self.layout, self.cell, self.flip = layout, cell, flip
 
     def y(self, y):
-        return self.base - y if self.flip else self.base + y
+        return -y if self.flip else y
 
     def box(self, layer, x1, y1, x2, y2):
         y1, y2 = self.y(y1), self.y(y2)
@@ -308,11 +309,13 @@ class Row:
         draw, devices = self.draw, self.devices
         kind, body = island_kind(devices, names)
         if kind == "ni" and self.well is not None:
+            # the next isolated p-well in the open deep n-well, past an n-well strip
             self.well[2].append(self.x)
-            left = self.x + 0.84 + 0.4 - GATE_VIA_X - 0.4
+            first = self.x + 0.84 + 0.4
         else:
             self.close_well()
-        x = first = left + GATE_VIA_X + 0.4
+            first = left + GATE_VIA_X + 0.4
+        x = first
         height = 0.0
         for name in names:
             dev = devices[name]
@@ -445,14 +448,14 @@ def main():
             raise SystemExit(f"layout: port {port} reaches no device")
     track, count = left_edge(spans, ports)
 
-    # upper row 2.2 um above the first track, lower row 2.2 um below the last
-    upper_base = 0.0
+    # upper row where it was drawn, 2.2 um above the first track; lower row 2.2 um below
+    # the last
     first = -2.2
     last = first - TRACK_PITCH * (count - 1)
     lower_base = last - 2.2
     draw = Drawing(layout, top)
-    for row_cell, base in ((upper_cell, upper_base), (lower_cell, lower_base)):
-        top.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(db.Point(0, um(base)))))
+    top.insert(db.CellInstArray(upper_cell.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(lower_cell.cell_index(), db.Trans(db.Point(0, um(lower_base)))))
     for net, (lo, hi) in spans.items():
         ty = first - TRACK_PITCH * track[net]
         lo_ext = lo - (2.0 if net in ports else 0.0)
@@ -465,7 +468,7 @@ def main():
     # rows' straps may share an x
     for net, sx, sy in rows[0].straps:
         ty = first - TRACK_PITCH * track[net]
-        draw.box(MET2, sx - 0.1, ty, sx + 0.1, sy + upper_base)
+        draw.box(MET2, sx - 0.1, ty, sx + 0.1, sy)
         draw.via2(sx, ty)
     for net, sx, sy in rows[1].straps:
         ty = first - TRACK_PITCH * track[net]

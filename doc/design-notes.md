@@ -445,15 +445,22 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
   the deep n-well closed before the next group's start is taken. DRC, LVS and the layout
   fault pass (run C).
 
-## One seed out of the trim range with the two-row layout (threshold bench, open)
+## One seed out of the trim range with the two-row layout (okl_comp)
 - Seen: CI run B (commit d453a4a, clean clone): sample 18 of the 20-seed threshold run did
-  not assert at 60 mVppd at code 16, 8, 4, 2 or 1, and the trim ended at code 0. In run A, on
-  the one-row layout, all 20 seeds trimmed at codes 9 to 28.
-- Cause: the two-row layout extracts the same 238 devices in another order, so each seed
-  draws its mismatch differently, and one draw lands beyond the DAC's low end. The low end
-  cannot simply move down, because the base current also holds the code-0 sign at ff_hot
-  (0.28 mV in run A).
-- Open: the seed stays in as a listed miss (trimmed_threshold and hysteresis_seeds in
-  signoff/pending). In its code-1 trial (CI run B's saved waveform) AVGP - AVGN reached only
-  +0.75 mV at the end of the 0.8 us trial, short of the comparator's trip. How many codes it
-  misses by, and its untrimmed threshold, have not been measured.
+  not assert at 60 mVppd at code 16, 8, 4, 2 or 1, and the trim ended at code 0 (an error).
+  In run A, on the one-row layout, all 20 seeds trimmed at codes 9 to 28.
+- Cause: the two-row layout extracts the same devices in another order, so each seed draws
+  its mismatch differently. Sample 18 thresholds at 106.6 mVppd at code 16 and 58.5 mVppd
+  at code 0 (ramps at tt on run C's netlist), so it sat exactly at the range's low end. Run
+  C's other 19 seeds trimmed at codes 8 to 26, so the range was about two codes low. The
+  base current cannot drop to move it, because it also holds the code-0 sign at ff_hot
+  (+0.28 mV). The comparator's assert trip was at +3.0 mV (mean of 20 comp-bench samples),
+  so the sign row left 3 mV of unused margin there.
+- Fix: the comparator's AVGN-side input device is 5 % wider (W=840, nf=84), a built-in
+  offset of -2.7 mV: trip points +0.31 and -5.92 mV, window 6.23 mV (comp bench, tt, mean
+  of 20 samples). A trial at 7.5 % moved samples 18 and 7 by four codes each (to 4 and 30),
+  too far up. With 5 %, `signoff sim signoff/okalinksense.toml threshold --corner tt` on the
+  extracted core trims all 20 seeds at codes 3 to 29 (nominal 17), 56.4 to 59.6 mVppd,
+  hysteresis 2.25 to 3.90 dB. The untrimmed threshold is 52.2 mVppd mean with 16.4 mVppd
+  sigma over the seeds, twice the 8 mVppd aim, and the code spread is 6.0 codes sigma, so
+  both ends keep only two or three codes. The code-0 sign row is untouched.
