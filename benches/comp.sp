@@ -3,20 +3,19 @@ okl_comp block bench: trip points, window, offset, input range, delay, wake and 
 .param vcm=0.35 preset=0.015 dwake=-0.015 vstep=0.02 dlo=-0.02 dhi=0.02
 
 Vdd vdd 0 {vdd}
-* own supply, so the comparator's current is read alone
+* separate supply for the comparator's current
 Vddc vddc 0 {vdd}
 Vss vss 0 0
 Iref vdd ibias 10u
 xb vdd vss ibias pd vdd vss vss vss vss vbn vbp idacn okl_bias
 Ridac idacn vss 33.4k
 
-* pd through 1 kohm, released at 300 ns
+* pd released at 300 ns
 Vpd pdsrc 0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
 Rpd pdsrc pd 1k
 
-* averager stand-ins (33.4 kohm, 0.9 pF: the averager and kick capacitors)
-* preset with AVGN above AVGP, then d = dwake after release, a step of vstep at 1.3 us,
-* and a 5 mV/us triangle from dlo to dhi and back
+* averager stand-ins
+* preset, wake level, step at 1.3 us, then a 5 mV/us triangle
 Vsp sp 0 PWL(0 {vcm-preset/2} 300n {vcm-preset/2} 300.1n {vcm+dwake/2} 1.3u {vcm+dwake/2}
 + 1.3001u {vcm+vstep/2} 1.8u {vcm+vstep/2} 1.8001u {vcm+dlo/2} 2.3u {vcm+dlo/2}
 + 10.3u {vcm+dhi/2} 18.3u {vcm+dlo/2})
@@ -54,7 +53,7 @@ if ipd < 1e29
   echo "comp_pd_ua = $&comp_pd_ua"
 end
 
-* release with no signal, sd must stay low
+* no signal after release
 let sd_wake_max_v = 1e30
 meas tran sd_wake_max_v max v(sd) from=300n to=1.3u
 if sd_wake_max_v < 1e29
@@ -118,7 +117,7 @@ if trip_up_mv < 1e29
   end
 end
 
-* rising edges of sd on the triangle, 1 without chatter
+* chatter on the triangle
 let trlast = 1e30
 if tup < 1e29
   meas tran trlast when v(sd)=$&vh rise=last from=2.3u to=18.3u
@@ -131,7 +130,7 @@ if tup < 1e29
   end
 end
 
-* delay of a step 20 mV beyond the upper trip point
+* delay of a step 20 mV past the upper trip
 if trip_up_mv < 1e29
   let vs2 = (trip_up_mv + 20)*1e-3
   let vtu = trip_up_mv*1e-3
@@ -157,7 +156,7 @@ if trip_up_mv < 1e29
   alterparam vstep = 0.02
 end
 
-* wake: release into d = +60 mV (about 200 mVppd at the macro's input)
+* wake into d = +60 mV, about 200 mVppd at the input
 alterparam dwake = 0.06
 reset
 tran 0.1n 1.3u 0 0.5n

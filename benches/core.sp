@@ -13,8 +13,8 @@ vt0 t0 0 0
 xb VDD VSS ibias pd t4 t3 t2 t1 t0 vbn vbp avgn okl_bias
 
 .param vcm={vdd/4}
-* inputs at vcm, each with a swap source (30 mV swaps at 2 ns and 4 ns, 133 ps 0-100 %)
-* and 50 ohm, the source impedance okl_input presents at speed
+* inputs at vcm, swapped by 30 mV at 2 ns and 4 ns
+* 50 ohm is what okl_input presents at speed
 vinp ina 0 dc {vcm} ac 1
 vinn inb 0 dc {vcm}
 vswa sa ina pwl(0 0 0.1n 0 0.233n 0.015 2n 0.015 2.133n -0.015 4n -0.015 4.133n 0.015)
@@ -25,7 +25,7 @@ rsb sb inna 50
 xcore vddc VSS inpa inna vbn vbp outmax outmin okl_core
 xv VDD VSS vbp pd outmax outmin avgp avgn okl_vtoi
 
-* rectification chain: 1010 at 1.25 Gb/s (wf) and 100 Mb/s (ws), each pin A/4 through 50 ohm
+* rectification chain, 1010 at 1.25 Gb/s (wf) and 100 Mb/s (ws)
 vwf wf 0 pwl(0 0 66.5p 1 733.5p 1 866.5p -1 1533.5p -1 1666.5p 1) r=66.5p
 vws ws 0 pwl(0 0 66.5p 1 9933.5p 1 10066.5p -1 19933.5p -1 20066.5p 1) r=66.5p
 vcmr cmr 0 0.9
@@ -38,12 +38,14 @@ rsn sn rinn 50
 xin VDD VSS rinp rinn rinpa rinna okl_input
 xcr VDD VSS rinpa rinna vbn vbp routmax routmin okl_core
 xvr VDD VSS vbp pd routmax routmin ravgp ravgn okl_vtoi
-* top-level wire loads (estimates)
+* top-level wire load estimates
 cwrmax routmax VSS 10f
 cwrmin routmin VSS 10f
 
 .control
 set num_threads=1
+
+* zero input
 op
 let t_roff = v(routmax)-v(routmin)
 set s_roff = $&t_roff
@@ -60,7 +62,7 @@ set s_off = $&t_off
 set s_tmax = $&v(outmax)
 set s_tmin = $&v(outmin)
 
-* INPA above INNA by 30 mV: DC, then INPA -> OUTMAX
+* inpa 30 mV above inna, ac to outmax
 alter vinp dc = $s_p
 alter vinn dc = $s_n
 op
@@ -72,7 +74,7 @@ meas ac bwmax when hmax=-3 fall=1
 let t_bwmax = bwmax/1e9
 set s_bwmax = $&t_bwmax
 
-* INPA below INNA by 30 mV: DC, then INPA -> OUTMIN
+* inpa 30 mV below inna, ac to outmin
 alter vinp dc = $s_n
 alter vinn dc = $s_p
 op
@@ -100,12 +102,12 @@ let l3 = 0.9*fmax2
 let l4 = 0.9*fmin2
 let lhi = $s_vcm + 0.9*0.015
 let llo = $s_vcm - 0.9*0.015
-* the ideal max (min) of the inputs reaches 90 % as the new winner's input does
+* ideal hand-over, the new winner's input at 90 %
 meas tran ti1 when v(inna)=lhi rise=1 td=2n
 meas tran tj1 when v(inpa)=llo fall=1 td=2n
 meas tran ti2 when v(inpa)=lhi rise=1 td=4n
 meas tran tj2 when v(inna)=llo fall=1 td=4n
-* outputs: first return to 90 % after the crossing (2.0665 ns, 4.0665 ns)
+* outputs back at 90 % after the input crossing
 meas tran ta1 when smax=l1 rise=1 td=2.0665n
 meas tran tb1 when smin=l2 rise=1 td=2.0665n
 meas tran ta2 when smax=l3 rise=1 td=4.0665n
@@ -128,8 +130,7 @@ set s_hmax1 = $&h1
 set s_hmin1 = $&h2
 set s_hmax2 = $&h3
 set s_hmin2 = $&h4
-* a final value at or below the tie level means the output never settled in the window,
-* so the crossing found is not a hand-over and none is printed
+* a final value at or below the tie level is no hand-over
 if fmax1 > 0
   if fmin1 > 0
     if fmax2 > 0
@@ -140,7 +141,7 @@ if fmax1 > 0
   end
 end
 
-* rectification at speed, 200 and 60 mVppd: A/4 per pin, 1.25 Gb/s then 100 Mb/s
+* rectification at 200 and 60 mVppd
 alter @efp[gain] = 0.05
 alter @efn[gain] = -0.05
 alter @esp[gain] = 0
@@ -177,7 +178,7 @@ meas tran rslow avg rd from=20n to=60n
 set s_rs60 = $&rslow
 alter @esp[gain] = 0
 alter @esn[gain] = 0
-* ratios, each mean less the chain's zero-input offset (printed only if measured)
+* ratios less the zero-input offset
 if $?s_rf200
   if $?s_rs200
     let rr = ($s_rf200 - $s_roff)/($s_rs200 - $s_roff)

@@ -3,7 +3,7 @@ okalinksense dac: threshold current, its drift and its settling after power-down
 vdd VDD 0 {vdd}
 vss VSS 0 0
 ibias VDD ibias 10u
-* awake for the operating points, released at 200 ns in the transients
+* pd low at dc, released at 200 ns in the transients
 vpd pds 0 dc 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
 rpd pds pd 1k
 vt4 t4s 0 0
@@ -16,13 +16,13 @@ rt3 t3s t3 1k
 rt2 t2s t2 1k
 rt1 t1s t1 1k
 rt0 t0s t0 1k
-* the averager's level
+* averager level
 vout idac 0 0.35
 xbias VDD VSS ibias pd t4 t3 t2 t1 t0 vbn vbp idac okl_bias
 
 .control
 set num_threads=1
-* codes at the corner, awake
+* codes 0, 16 and 31
 op
 let vh = v(VDD)
 set vhv = $&vh
@@ -46,7 +46,7 @@ let stepn = ($i31v - $i0v)/31
 echo "idac_step_na = $&stepn"
 
 * settling to 2 % at codes 31 and 16
-* gear, because the trapezoidal rule rings in the source's current
+* gear to avoid trapezoidal ringing in the source current
 option method=gear
 tran 0.2n 1.2u
 let e31 = abs(i(vout)*1e9 - $i31v)/$i31v

@@ -24,7 +24,7 @@ csd SD 0 20f
 
 .control
 set num_threads=1
-* kept in variables, which outlive each operating point's plot
+* results kept in variables, which outlive each op's plot
 op
 let vh = v(VDD)
 set vhv = $&vh

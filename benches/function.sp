@@ -1,30 +1,13 @@
 okalinksense function: wake, assert at 1.25 Gb/s, deassert on silence and on a held level
-* The whole macro at the configuration's corner, trim code 16 (the nominal code: a
-* function check, not a threshold measurement).
-*   0-100 ns     PD high (power-down state: SD must be low)
-*   100 ns       PD falls
-*   100-600 ns   no signal: SD must stay low (DR3, and the wake case of the second review);
-*                if SD rises here, no figure is printed and the run fails
-*   600-1600 ns  200 mVppd 1010 at 1.25 Gb/s        -> assert delay from 600 ns
-*   1600-2600 ns zero differential (0.9 V on both)  -> deassert delay from 1600 ns
-*   2600 ns on   400 mVppd 1010 at 1.25 Gb/s        -> assert delay from 2600 ns
-*   3600.4 ns    the pattern stops on a held level (INP high, INN low, DR6): the coupling
-*                network decays it through Rb*Cc    -> deassert delay from 3600.4 ns
-* response_ns is the largest of the four delays (row function: at most 1000 ns).
-*
-* Stimulus: INP and INN each through 50 ohm; a 1010 square (80 ps 20-80 % edges, i.e.
-* 133 ps 0-100 %) times a PWL amplitude envelope, on 0.9 V common mode; each pin swings
-* +-A/4 for A mVppd. IBIAS 10 uA from the bench's own source. PD and TRIM through 1 kohm.
-* SD loaded by 20 fF.
 .include design/okalinksense.spice
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
 ibias VDD ibias 10u
-* PD: high, falls at 100 ns with a 100 ps edge, through 1 kohm.
+* pd released at 100 ns
 vpd pds 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 rpd pds pd 1k
-* Trim code 16 = 10000b.
+* trim code 16
 vt4 t4s 0 {vdd}
 vt3 t3s 0 0
 rt4 t4s t4 1k
@@ -33,11 +16,11 @@ rt2 t3s t2 1k
 rt1 t3s t1 1k
 rt0 t3s t0 1k
 
-* 1010 at 1.25 Gb/s: bit 0.8 ns, edges 133 ps 0-100 %. The square is held at +1 from
-* 3600.4 ns (mid-bit of a high bit: 3600 ns is a period boundary).
+* 1010 at 1.25 Gb/s, 80 ps 20-80 % edges
+* held high from 3600.4 ns, the middle of a high bit
 vsq sq 0 pulse(-1 1 0 133p 133p 667p 1.6n)
 bsqh sqh 0 v = time < 3600.4n ? v(sq) : 1
-* Envelope in volts peak-to-peak differential, steps on bit boundaries.
+* 200 mVppd, silence, then 400 mVppd
 venv env 0 pwl(0 0 600n 0 600.1n 0.2 1600n 0.2 1600.1n 0 2600n 0 2600.1n 0.4)
 bp srcp 0 v = 0.9 + v(env)/4*v(sqh)
 bn srcn 0 v = 0.9 - v(env)/4*v(sqh)
@@ -52,8 +35,11 @@ set num_threads=1
 save v(SD) v(pd) v(VDD)
 tran 20p 4600n 0 50p
 let ok = 1
-* SD crossings at half the supply.
+
+* sd threshold at half the supply
 let hv = v(VDD)[10]/2
+
+* power-down, quiet window and delays
 meas tran sdpd max v(SD) from=1n to=100n
 meas tran sdquiet max v(SD) from=100n to=600n
 meas tran tas1 when v(SD)=$&hv rise=1 from=600n
@@ -70,7 +56,8 @@ if sdquiet > 0.1*v(VDD)[10]
   echo "FAIL: SD rose in the no-signal window after power-down"
   let ok = 0
 end
-* Each delay must lie inside its own window, else its measure did not find the edge.
+
+* a delay outside its window is a missed edge
 let d1 = (tas1 - 600n)*1e9
 let d2 = (tde1 - 1600n)*1e9
 let d3 = (tas2 - 2600n)*1e9

@@ -7,12 +7,11 @@ ibias VDD ibias 10u
 vpd pd 0 0
 vt4 t4 0 {vdd}
 vt3 t3 0 0
-* the input divider's VCM, VDD/4
+* inputs 100 mV either side of vcm
 vinp inpa 0 {vdd/4 + 0.1}
 vinn inna 0 {vdd/4 - 0.1}
 xbias VDD VSS ibias pd t4 t3 t3 t3 t3 vbn vbp avgn okl_bias
-* the core's own schematic cells, so that its devices can be probed by name (an extracted
-* core renumbers them); an operating point sees none of the extracted capacitance
+* schematic core, whose devices keep their names
 .include design/max.spice
 .include design/min.spice
 .subckt okl_core_op VDD VSS INPA INNA VBN VBP OUTMAX OUTMIN
@@ -30,7 +29,7 @@ csd sd 0 20f
 set num_threads=1
 op
 let hmin = 1e6
-* winning cells only (the losing followers are off by design), by schematic name
+* winning devices only, the losers are off
 let h = (abs(@m.xcore.xmax.xm2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xmax.xm2a.msky130_fd_pr__pfet_01v8[vdsat]))*1000
 echo "hr_max_m2a_mv = $&h"
 if h < hmin

@@ -1,7 +1,7 @@
 okalinksense powerup: supply ramp in power-down, release, quiet window, burst
 .include design/okalinksense.spice
 
-* pd is released at 6 us, 4 us after the ramp, once vcm has settled (divider tau about 0.75 us)
+* release 4 us after the ramp, once vcm has settled
 .param tramp=2u trelease=6u
 vdd VDD 0 pwl(0 0 {tramp} {vdd})
 vss VSS 0 0
@@ -18,7 +18,7 @@ rt2 VSS t2 1k
 rt1 VSS t1 1k
 rt0 VSS t0 1k
 
-* 200 mVppd 1010 at 1.25 Gb/s from the release, 80 ps 20-80 % edges
+* 200 mVppd 1010 at 1.25 Gb/s from release
 vsq sq 0 pulse(-1 1 {trelease} 133p 133p 667p 1.6n)
 venv env 0 pwl(0 0 {trelease} 0 {trelease+0.1n} 0.2)
 bp srcp 0 v = 0.9 + v(env)/4*v(sq)

@@ -1,6 +1,6 @@
 okalinksense stability: loop gain of the max and min circuits, broken at OUT
 
-* bias, 10 uA into okl_bias, code 16, active
+* bias at code 16, active
 vdd VDD 0 {vdd}
 vss VSS 0 0
 ibias VDD ibias 10u
@@ -9,23 +9,20 @@ vt4 t4 0 {vdd}
 vt3 t3 0 0
 xb VDD VSS ibias pd t4 t3 t3 t3 t3 vbn vbp avgn okl_bias
 
-* inputs at vcm through 50 ohm, the source impedance okl_input presents at speed
+* inputs at vcm
+* 50 ohm is what okl_input presents at speed
 .param vcm={vdd/4}
 vinp sp 0 dc {vcm}
 vinn sn 0 dc {vcm}
 rsp sp inpa 50
 rsn sn inna 50
 
-* probed copies of okl_max and okl_min, each with a series voltage probe and a shunt
-* current probe where every loop of the circuit closes: between the sensing side of OUT
-* (follower sources and p-wells) and its driving side (pull-ups, pull-downs, sinks,
-* clamps, load). Keep them equal to design/max.spice and min.spice. Extracted devices are
-* renumbered, so the copies carry the drawn core's wiring as each net's total extracted
-* capacitance lumped to VSS (signoff extract signoff/okl_core.toml, typed in by hand).
+* probed copies of okl_max and okl_min
+* keep the devices equal to design/max.spice and design/min.spice
 xmx VDD VSS inpa inna vbn vbp outmax okl_max_probe
 xmn VDD VSS inpa inna vbn vbp outmin okl_min_probe
 
-* extracted core wiring on the ports, top-level loads and the next stage
+* port wiring, top-level loads and the next stage
 cwinpa inpa VSS 24f
 cwinna inna VSS 22f
 cwvbn vbn VSS 123f
@@ -71,6 +68,7 @@ XRK2 vk vk k1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8
 XRK1 k1 k1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRPD vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRPS vcp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* extracted wire loads, lumped per net
 CWOUT OUT VSS 74f
 CPWA os VSS 7f
 CPWB os VSS 7f
@@ -87,7 +85,7 @@ CWGB g4b VSS 29f
 CWVK vk VSS 59f
 CWVC vcp VSS 50f
 CWVL vclp VSS 43f
-* probe: follower sources and p-wells (os) against the rest of OUT
+* loop broken between os and the rest of OUT
 vprb os OUT dc 0 ac 0
 iprb 0 os dc 0 ac 0
 .ends okl_max_probe
@@ -124,6 +122,7 @@ XRK2 vk vk k1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8
 XRK1 k1 k1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRPD vcp vcp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRPS vcp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* extracted wire loads, lumped per net
 CWOUT OUT VSS 53f
 CPWA os VSS 7f
 CPWB os VSS 7f
@@ -138,7 +137,7 @@ CWDB d3b VSS 26f
 CWVK vk VSS 29f
 CWVC vcp VSS 42f
 CWVN vcn VSS 28f
-* probe: follower sources and p-wells (os) against the rest of OUT
+* loop broken between os and the rest of OUT
 vprb os OUT dc 0 ac 0
 iprb 0 os dc 0 ac 0
 .ends okl_min_probe
@@ -153,8 +152,7 @@ set s_vc = $&vc
 set s_vh = $&vh
 set s_vl = $&vl
 
-* Middlebrook double injection: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(OUT)/v(os) with
-* the voltage probe driven, Ti = i(probe)/(1 - i(probe)) with 1 A into os
+* middlebrook double injection
 foreach cs 0 1
   if $cs = 0
     alter vinp dc = $s_vc
@@ -188,6 +186,8 @@ foreach cs 0 1
     let tvv = {$pv}.tv
     let t = (tvv*ti - 1)/(tvv + ti + 2)
     alter @i.{$dv}.iprb[acmag] = 0
+
+    * unity crossing and phase margin
     let tm = mag(t)
     let tp = cph(t)*180/pi
     let fr = real(frequency)
@@ -218,7 +218,7 @@ foreach cs 0 1
   end
 end
 
-* each case printed only if its loop gain crossed unity from a negative-feedback dc value
+* only cases that cross unity from negative feedback
 if $?pm_max_tie
   echo "pm_max_tie_deg = $pm_max_tie"
 end

@@ -1,23 +1,16 @@
 okalinksense supply: active and power-down supply current, and each block's share (DR9)
-* Instance xdut is the macro as the top file wires it; its VDD current gives the figures:
-*   pd_ua      mean I(VDD) over 500-1000 ns with PD high (from a transient, not an
-*              operating point: a failed .op would silently become a transient one)
-*   active_ua  the larger of the mean over 1500-2000 ns (active, no signal) and the mean
-*              over 2400-3000 ns (400 mVppd 1010 at 1.25 Gb/s)
-* The bench reference IBIAS (10 uA) comes from its own source and is excluded.
-* Instance set "s" is a second copy of the same leaf blocks wired as in the top file, but
-* with one 0 V ammeter in each block's VDD, for the shares (printed as *_ua of each block
-* with no signal and with 400 mVppd). share_gap_ua = total of the shares - xdut's figure:
-* a check that the copy is wired as the top (it must be near 0).
 .include design/okalinksense.spice
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
+* ibias from its own source, outside the measured current
 vref vref 0 {vdd}
 ibias vref ibias 10u
 ibias2 vref ibias2 10u
+* pd released at 1000 ns
 vpd pds 0 pwl(0 {vdd} 1000n {vdd} 1000.1n 0)
 rpd pds pd 1k
+* trim code 16
 vt4 t4s 0 {vdd}
 vt3 t3s 0 0
 rt4 t4s t4 1k
@@ -25,6 +18,7 @@ rt3 t3s t3 1k
 rt2 t3s t2 1k
 rt1 t3s t1 1k
 rt0 t3s t0 1k
+* 400 mVppd 1010 at 1.25 Gb/s from 2000 ns
 vsq sq 0 pulse(-1 1 0 133p 133p 667p 1.6n)
 venv env 0 pwl(0 0 2000n 0 2000.1n 0.4)
 bp srcp 0 v = 0.9 + v(env)/4*v(sq)
@@ -37,8 +31,8 @@ rsn2 srcn INN2 50
 xdut VDD VSS INP INN ibias pd t4 t3 t2 t1 t0 SD okalinksense
 csd SD 0 20f
 
-* The copy for the shares (same blocks and wire loads as the top file), on its own
-* supply source so that xdut's figure holds xdut alone.
+* each block's share, a copy on its own supply
+* keep its blocks and loads equal to the top file's
 vdd2 VDD2 0 {vdd}
 vain VDD2 vdin 0
 vacore VDD2 vdcore 0
@@ -58,6 +52,9 @@ cssd ssd 0 20f
 
 .control
 set num_threads=1
+
+* whole macro
+* pd current read from a transient, as a failed op falls back to one silently
 save i(vdd) i(vain) i(vacore) i(vavtoi) i(vacomp) i(vabias) v(SD) v(ssd)
 tran 20p 3000n 0 50p
 meas tran ipd avg i(vdd) from=500n to=1000n
@@ -74,6 +71,8 @@ if sigua > act
   let act = sigua
 end
 echo "active_ua = $&act"
+
+* shares
 meas tran a1 avg i(vain) from=1500n to=2000n
 meas tran a2 avg i(vacore) from=1500n to=2000n
 meas tran a3 avg i(vavtoi) from=1500n to=2000n
@@ -104,6 +103,8 @@ echo "vtoi_signal_ua = $&g3"
 echo "comp_signal_ua = $&g4"
 echo "bias_signal_ua = $&g5"
 echo "input_pd_ua = $&pin"
+
+* near 0 when the copy is wired as the top
 let gap = s1 + s2 + s3 + s4 + s5 - idleua
 echo "share_gap_ua = $&gap"
 .endc
