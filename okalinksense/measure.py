@@ -1,10 +1,3 @@
-"""Measurements: pure functions on waveform arrays and on ngspice's text and raw files.
-
-Every function either returns a finite number (or array) or raises MeasureError: a
-missing vector, a NaN, a crossing that did not happen or a garbled file never becomes a
-figure.
-"""
-
 import math
 import re
 from pathlib import Path
@@ -18,10 +11,9 @@ __all__ = ["MeasureError", "series", "crossings", "first_crossing", "value_at", 
            "read_raw", "parse_figures"]
 
 
-# -- arrays -----------------------------------------------------------------------------
-
 def series(t, v, name="signal"):
-    """Check a waveform: equal lengths, at least two points, finite, time increasing."""
+    """(t, v) as float arrays. MeasureError unless they are equal in length, finite, two points or
+    more and increasing in time."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or v.ndim != 1 or len(t) != len(v):
@@ -36,10 +28,8 @@ def series(t, v, name="signal"):
 
 
 def crossings(t, v, level, direction, name="signal"):
-    """Times at which v crosses level, linearly interpolated.
-
-    direction "rise" (from below to at-or-above) or "fall" (from above to at-or-below).
-    """
+    """Interpolated times at which v rises to or above level ("rise") or falls to or below it
+    ("fall")."""
     t, v = series(t, v, name)
     if direction == "rise":
         above = v >= level
@@ -85,18 +75,9 @@ def max_between(t, v, t0, t1, name="signal"):
     return float(max(np.max(inside, initial=-np.inf), *ends))
 
 
-# -- figures ----------------------------------------------------------------------------
-
 def ramp_thresholds(t, sd, vdd, envelope, t_start, slow=None, settle=0.0, rising_only=False):
-    """(assert, deassert) amplitudes of an amplitude ramp, in the envelope's unit.
-
-    SD is read against vdd/2. Assert: the envelope at SD's first rise after t_start;
-    deassert: the envelope at SD's first fall after that (None with rising_only).
-    `envelope(t)` gives the
-    amplitude at a time. With `slow` (a list of (t0, t1) windows of the slow ramp), a
-    crossing must fall inside one, at least `settle` after its start, else MeasureError
-    (a figure read on the fast part of a ramp is not a threshold).
-    """
+    """(assert, deassert) envelope at SD's first rise after t_start and the fall after it (None
+    with rising_only). MeasureError for a crossing outside `slow` or within `settle` of a start."""
     level = vdd / 2.0
     t_assert = first_crossing(t, sd, level, "rise", after=t_start, name="SD")
     times = [t_assert]
@@ -122,11 +103,8 @@ def delay(t, pd, sd, vdd, after=0.0):
 
 
 def wake_delay(t, pd, sd, vdd):
-    """Time from PD falling through vdd/2 to SD rising through vdd/2 (seconds).
-
-    MeasureError if SD reached vdd/2 at any time before PD fell (power-down must hold
-    SD low), or if either crossing is missing.
-    """
+    """Seconds from PD falling to SD rising, both at vdd/2. MeasureError if SD was high before PD
+    fell or an edge is missing."""
     t, pd = series(t, pd, "PD")
     t_pd = first_crossing(t, pd, vdd / 2.0, "fall", name="PD")
     if max_between(t, sd, t[0], t_pd, name="SD") >= vdd / 2.0:
@@ -172,17 +150,12 @@ def figure_line(name, value, digits=6):
     return f"{name} = {float(value):.{digits}g}"
 
 
-# -- ngspice text and files ---------------------------------------------------------------
-
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def parse_figures(text, required=()):
-    """'name = number' lines of ngspice output (meas, print) as a dict.
-
-    MeasureError for a measure that ngspice reports as failed, a line 'name = <not a
-    number>', a name given twice with different values, or a required name missing.
-    """
+    """The 'name = number' lines of ngspice output as a dict. MeasureError for a failed measure,
+    a value that is no number, a name given twice with two values or a required name missing."""
     out = {}
     for line in text.splitlines():
         if re.search(r"(?i)^\s*\.?meas\w*\s.*\bfailed!?\s*$", line):
@@ -204,11 +177,8 @@ def parse_figures(text, required=()):
 
 
 def read_raw(path):
-    """An ngspice raw file (binary or ASCII, real data, one plot) as {name: array}.
-
-    Names are lower case as ngspice writes them (time, v(sd), ...). MeasureError for a
-    missing, empty, truncated or garbled file, complex data, or a NaN in any vector.
-    """
+    """One real plot of a binary or ASCII raw file as {lower-case name: array}. MeasureError for a
+    missing, truncated or garbled file, complex data or a NaN."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no raw file at {path}")

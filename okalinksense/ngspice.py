@@ -1,18 +1,3 @@
-"""One ngspice session through its shared library (libngspice), driven by commands.
-
-A session loads one deck once, so every analysis in it sees the one mismatch draw made
-when the deck was read: `alterparam` + `reset` re-evaluate the parameters and keep the
-draw, and `alter` changes a source without re-reading anything. `reset` also puts the
-circuit back to the deck's `.temp`, so a temperature is set with `option temp=T` after
-the last reset (both facts are tested in tests/test_ngspice.py).
-
-Results are written by ngspice's `write` to raw files in the run folder and read back
-with okalinksense.measure.read_raw, so every figure comes from a file that ngspice wrote
-in this run. ngspice's own output goes to a log file, never to stdout (stdout carries
-the figures). Any error line, a missing result or a controlled exit of the library
-raises SimulationError.
-"""
-
 import ctypes
 import os
 import re
@@ -23,7 +8,7 @@ from . import measure
 
 LIBRARY_NAMES = ("libngspice.so.0", "libngspice.so")
 
-# The ngspice settings of a sign-off run: one thread, the kit's compatibility mode.
+# sign-off settings
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -32,7 +17,7 @@ set ngbehavior=hsa
 set filetype=binary
 """
 
-# ngspice lines that void a run. Warnings and notes are kept in the log only.
+# lines that void a run
 ERROR_LINE = re.compile(r"(?i)(\berror\b|\bfatal\b|singular matrix|timestep too small|"
                         r"no such vector|can't find|cannot|unknown (?:parameter|device|subckt))")
 
@@ -63,7 +48,7 @@ def _load_library():
 
 
 class Session:
-    """One ngspice shared-library session, in its own run folder. One a process."""
+    """An ngspice shared-library session in its own run folder, one a process."""
 
     def __init__(self, folder, log_name="ngspice.log"):
         global _session_made
@@ -76,7 +61,7 @@ class Session:
         self.errors = []
         self.exited = None
         self.seconds = 0.0
-        # ngspice reads .spiceinit from the working folder when it starts.
+        # ngspice reads .spiceinit from the working folder
         os.chdir(self.folder)
         self.lib = _load_library()
         self._callbacks = (_SEND_CHAR(self._on_char), _SEND_STAT(self._on_stat), _EXIT(self._on_exit),
@@ -90,7 +75,6 @@ class Session:
         _session_made = True
         self.loaded = False
 
-    # -- callbacks --------------------------------------------------------------------
     def _on_char(self, text, ident, user):
         line = text.decode(errors="replace")
         self.log.write(line + "\n")
@@ -110,9 +94,8 @@ class Session:
     def _on_bg(self, running, ident, user):
         return 0
 
-    # -- commands ---------------------------------------------------------------------
     def command(self, text):
-        """Run one ngspice command; raise SimulationError on any error it reports."""
+        """Run one ngspice command. SimulationError for any error it reports."""
         if self.exited is not None:
             raise SimulationError(f"ngspice has exited (status {self.exited}); no more commands")
         before = len(self.errors)
@@ -134,17 +117,17 @@ class Session:
         self.loaded = True
 
     def alterparam(self, **values):
-        """Change .param values and rebuild the circuit (the mismatch draw is kept)."""
+        """Change .param values and reset the circuit, which keeps the mismatch draw."""
         for name, value in values.items():
             self.command(f"alterparam {name}={value:.10g}")
         self.command("reset")
 
     def set_temperature(self, celsius):
-        """Circuit temperature for the next analyses (until the next reset)."""
+        """Set the temperature of the next analyses, until the next reset."""
         self.command(f"option temp={celsius:.10g}")
 
     def alter_pwl(self, source, times, values):
-        """Replace a PWL source's points (no reset; the circuit is not re-read)."""
+        """Replace a PWL source's points without a reset."""
         pairs = " ".join(f"{t:.12g} {v:.10g}" for t, v in zip(times, values))
         self.command(f"alter @{source}[pwl] = [ {pairs} ]")
 
@@ -152,7 +135,7 @@ class Session:
         self.command(f"alter {source} dc={value:.10g}")
 
     def tran(self, stop, vectors, raw_name, step=1e-10, max_step=None):
-        """Transient from the operating point; write `vectors` to raw_name and read it back."""
+        """Run a transient and return `vectors` as written to raw_name and read back."""
         if not self.loaded:
             raise SimulationError("no deck loaded")
         raw = self.folder / raw_name

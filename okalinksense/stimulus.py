@@ -1,16 +1,8 @@
-"""PWL waveforms of the benches (architecture plan, section Benches and figures).
-
-Input: a 1010 pattern of A mVppd swings each pin by +-A/4 about the 0.9 V common mode,
-so INP - INN = +-A/2 in every bit. Edges are straight ramps: 80 ps from 20 % to 80 %
-is 133 ps from 0 to 100 %. The amplitude follows an envelope (mVppd against time),
-taken at the start of each bit. Control pins (PD, TRIM) switch with 100 ps edges.
-"""
-
 import numpy as np
 
-VCM_IN = 0.9          # V, the limiting amplifier's output common mode
-EDGE_2080 = 80e-12    # s, input edges from 20 % to 80 %
-EDGE_PIN = 100e-12    # s, PD and TRIM edges (0 to 100 %)
+VCM_IN = 0.9          # V, limiting amplifier output
+EDGE_2080 = 80e-12    # s, input edges 20-80 %
+EDGE_PIN = 100e-12    # s, PD and TRIM edges 0-100 %
 
 
 def full_edge(t2080):
@@ -19,11 +11,8 @@ def full_edge(t2080):
 
 
 class Envelope:
-    """Input amplitude in mVppd against time: straight lines through (t, A) points.
-
-    `slow` lists the (t0, t1) windows where the amplitude moves slowly enough to read a
-    threshold (the averager's tau is 33 ns).
-    """
+    """Input amplitude in mVppd against time, linear between (t, A) points. `slow` holds the
+    (t0, t1) windows in which a threshold can be read."""
 
     def __init__(self, points, slow=()):
         times = np.array([p[0] for p in points], dtype=float)
@@ -41,10 +30,8 @@ class Envelope:
 
 
 def ramp(t0, start_mvppd, legs):
-    """An envelope from start_mvppd at t0 through legs of (target mVppd, mVppd/us, slow).
-
-    A leg at rate 0 is a step to its target. Returns the Envelope.
-    """
+    """The Envelope from start_mvppd at t0 through legs of (target mVppd, mVppd/us, slow), a leg
+    at rate 0 being a step."""
     points = [(t0, start_mvppd)]
     slow = []
     t, a = t0, start_mvppd
@@ -65,13 +52,8 @@ def constant(t0, mvppd, t_end):
 
 
 def pattern(bit_rate, t_start, t_end, envelope, vcm=VCM_IN, edge_2080=EDGE_2080):
-    """PWL points (t, v_inp, v_inn) of a 1010 pattern from t_start to t_end.
-
-    Both pins sit at vcm before t_start. Bit k starts at t_start + k/bit_rate; its pin
-    levels are vcm +- s*A/4 (s = +1 for even k, -1 for odd k; A = envelope at the bit's
-    start, in V); each change is a straight edge starting at the bit boundary. The last
-    level holds after t_end.
-    """
+    """PWL points (t, v_inp, v_inn) of a 1010 pattern from t_start to t_end, INP high in the
+    first bit. Each pin sits A/4 from vcm, A being the envelope at the bit's start."""
     period = 1.0 / bit_rate
     rise = full_edge(edge_2080)
     if rise >= period:

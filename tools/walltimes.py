@@ -1,10 +1,4 @@
-"""Print each bench's wall time from the last sign-off run (DR11).
-
-signoff writes one folder a run under build/signoff/NAME/spec/BENCH/RUN/ (RUN is a corner,
-or a corner and sample). A run's wall time is read from its files: from the earliest
-file written before the simulation starts (the deck or header that signoff writes) to
-the latest file written (its log, raw files, post output). This is a reading of file
-times, not a timer around the run; runs of different benches overlap in time.
+"""Print each bench's wall time from the file times of the last sign-off run.
 
 Usage: python3 tools/walltimes.py build/signoff/NAME/report.json
 Exits non-zero when the report or the run folders are missing.
