@@ -1,5 +1,3 @@
-"""The command benches' own parts: header rewrite, core kind, deck, and failing runs."""
-
 import os
 import re
 import subprocess
@@ -39,7 +37,7 @@ def test_core_netlist_kind():
     extracted = "* okl_core, extracted by Magic\n.subckt okl_core VDD VSS A B\nC0 a b 1f\n.ends\n"
     assert bench.core_netlist(schematic) == ("schematic", "* okl_core")
     assert bench.core_netlist(extracted) == ("extracted", "* okl_core, extracted by Magic")
-    # As sign-off writes a hierarchical cell: the heading, then the subcircuits below it.
+    # hierarchical cell as sign-off writes it
     nested = ("* okl_input\n.subckt okl_input A\n.ends\n* okl_core\n.subckt okl_max A\n.ends\n"
               ".subckt okl_min A\n.ends\n\n.subckt okl_core VDD VSS A B\n.ends\n")
     assert bench.core_netlist(nested) == ("schematic", "* okl_core")
@@ -75,7 +73,7 @@ def test_ramp_window_and_rate():
     (a0, a1), (b0, b1) = env.slow
     assert env(a0) == pytest.approx(0.6) and env(a1) == pytest.approx(1.3)
     assert env(b1) == pytest.approx(0.25)
-    # 10 mVppd/us at a 60 mVppd centre.
+    # 10 mVppd/us at 60 mVppd
     assert (env(a1) - env(a0)) * 60 / ((a1 - a0) * 1e6) == pytest.approx(10.0)
 
 
@@ -97,8 +95,7 @@ def test_bench_without_signoff_environment_fails():
 
 
 def test_bench_failing_simulation_prints_no_figure(tmp_path):
-    # A netlist whose cells are missing: the deck cannot be read; the bench must exit
-    # non-zero and print no figure.
+    # netlist with missing cells
     header = (CASES / "header_tt_mm.spice").read_text().replace("SEED", "1")
     (tmp_path / "header.spice").write_text(header)
     (tmp_path / "cells.spice").write_text("* okl_core\n.subckt okl_core VDD VSS INPA INNA VBN VBP OUTMAX OUTMIN\n"

@@ -1,6 +1,3 @@
-"""Measurements: known answers, swapped edges and signs, worst picks in both orders,
-and missing or garbled inputs that must fail."""
-
 import math
 import sys
 from pathlib import Path
@@ -28,8 +25,6 @@ def sd_wave(t_up, t_down=None, stop=10e-6, edge=50e-12):
     v.append(v[-1])
     return np.array(t), np.array(v)
 
-
-# -- crossings ------------------------------------------------------------------------
 
 def test_crossing_known_answer_and_direction():
     t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
@@ -69,8 +64,6 @@ def test_garbled_series_fails(t, v):
         measure.crossings(t, v, 0.5, "rise")
 
 
-# -- ramp thresholds ------------------------------------------------------------------------
-
 def ramp():
     """0 at 0 us rising to 100 mVppd at 5 us, back to 0 at 10 us; all slow."""
     return Envelope([(0.0, 0.0), (5e-6, 100.0), (10e-6, 0.0)], [(0.0, 10e-6)])
@@ -79,7 +72,7 @@ def ramp():
 def test_ramp_thresholds_known_answer():
     t, sd = sd_wave(3e-6, 7e-6)
     a, d = measure.ramp_thresholds(t, sd, VDD, ramp(), 0.0)
-    # SD crosses vdd/2 half way up each 50 ps edge.
+    # SD crosses vdd/2 half way up each 50 ps edge
     assert a == pytest.approx(60.0 + 100 / 5e-6 * 25e-12, rel=1e-9)
     assert d == pytest.approx(60.0 - 100 / 5e-6 * 25e-12, rel=1e-9)
     assert measure.hysteresis_db(a, d) == pytest.approx(0.0, abs=1e-3)
@@ -119,8 +112,6 @@ def test_ramp_ignores_crossings_before_start():
     a, _ = measure.ramp_thresholds(t, sd, VDD, ramp(), 2e-6, rising_only=True)
     assert a == pytest.approx(60.1, abs=0.05)
 
-
-# -- delays and ratios ------------------------------------------------------------------------
 
 def test_wake_delay_known_answer_and_swapped_edge():
     t = np.array([0.0, 100e-9, 100.1e-9, 230e-9, 230.1e-9, 500e-9])
@@ -174,8 +165,6 @@ def test_figure_line():
     with pytest.raises(MeasureError):
         measure.figure_line("bad name", 1.0)
 
-
-# -- ngspice text and raw files ------------------------------------------------------------
 
 def test_parse_figures():
     good = measure.parse_figures((CASES / "meas_good.txt").read_text(), required=["tgood"])

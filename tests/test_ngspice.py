@@ -1,9 +1,3 @@
-"""One ngspice session keeps one mismatch draw; `option temp` sets a temperature.
-
-Real ngspice on a small deck (two nfet diodes and a poly resistor, a tt header with
-its mismatch section and a seed). Each session runs in a subprocess (one a process).
-"""
-
 import json
 import subprocess
 import sys
@@ -19,8 +13,8 @@ VECTORS = ["v(g1)", "v(g2)", "v(r)"]
 
 
 def session_run(seed, temp, folder):
-    """In a subprocess: one session, reads at the start, after alterparam + reset, at
-    `option temp=85`, after another reset. Prints JSON."""
+    """Print as JSON one session's readings at the start, after alterparam and reset, at
+    `option temp=85` and after another reset."""
     from okalinksense.bench import trim_header
     from okalinksense.ngspice import Session
 
@@ -70,13 +64,12 @@ def offset(reading):
 
 def test_one_draw_through_alterparam_and_reset(runs):
     r = runs["seed1"]
-    # The pair's mismatch is visible (a draw was made), and it is the same after two
-    # alterparam + reset cycles.
+    # a draw was made, and two alterparam and reset cycles keep it
     assert abs(offset(r["start"])) > 1e-3
     for key in ("v(g1)", "v(g2)", "v(r)"):
         assert r["after"][key] == pytest.approx(r["start"][key], abs=1e-6)
         assert r["reset"][key] == pytest.approx(r["start"][key], abs=1e-6)
-    # The reset did apply the new parameter: twice the current, a higher V(g2).
+    # the reset applied the doubled current
     assert r["scaled"]["v(g2)"] - r["start"]["v(g2)"] > 0.02
     assert r["scaled"]["v(g1)"] == pytest.approx(r["start"]["v(g1)"], abs=1e-6)
 
@@ -87,18 +80,18 @@ def test_another_seed_is_another_draw(runs):
 
 def test_option_temp_changes_temperature_as_dot_temp(runs):
     s1, hot = runs["seed1"], runs["hot"]
-    # `option temp=85` in the session moves the diodes by tens of mV ...
+    # option temp moves the diodes
     assert s1["start"]["v(g1)"] - s1["hot"]["v(g1)"] > 0.01
     assert abs(s1["hot"]["v(r)"] - s1["start"]["v(r)"]) > 1e-4
-    # ... to exactly what a fresh session with `.temp 85` gives (same seed, same draw),
+    # and matches .temp 85 in a fresh session
     for key in ("v(g1)", "v(g2)", "v(r)"):
         assert s1["hot"][key] == pytest.approx(hot["start"][key], abs=1e-6)
-    # and a reset returns to the deck's .temp.
+    # reset returns to the deck's .temp
     assert s1["reset"]["v(g1)"] == pytest.approx(s1["start"]["v(g1)"], abs=1e-6)
 
 
 def test_session_errors_fail(tmp_path):
-    # One process may hold one session: run the error cases in a subprocess.
+    # one session a process, so the cases run in a subprocess
     script = f"""
 import sys
 sys.path.insert(0, {str(HERE.parent)!r})
@@ -129,7 +122,7 @@ print(' '.join(out))
 
 
 def test_one_session_a_process():
-    # This process has made no session; a second one in the same process is refused.
+    # a second session in one process is refused
     script = f"""
 import sys
 sys.path.insert(0, {str(HERE.parent)!r})

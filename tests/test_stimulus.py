@@ -1,5 +1,3 @@
-"""Input PWL: 80 ps 20-80 % edges, +-A/4 a pin, 1010 at the bit rate; pin edges."""
-
 import sys
 from pathlib import Path
 
@@ -21,9 +19,9 @@ def test_pattern_levels_and_edges():
     amp = 60.0                                   # mVppd
     env = stimulus.constant(10e-9, amp, 50e-9)
     t, vp, vn = stimulus.pattern(100e6, 10e-9, 50e-9, env)
-    # Before the pattern both pins sit at the common mode.
+    # common mode before the pattern
     assert vp[0] == pytest.approx(0.9) and vn[0] == pytest.approx(0.9)
-    # Each pin swings +-A/4 = +-15 mV; the difference is +-A/2 = +-30 mV in every bit.
+    # +-15 mV a pin, +-30 mV differential in every bit
     assert vp.max() == pytest.approx(0.915) and vp.min() == pytest.approx(0.885)
     assert np.allclose(vp + vn, 1.8)
     gt, gp = fine(t, vp, 50e-9)
@@ -31,12 +29,12 @@ def test_pattern_levels_and_edges():
     diff = gp - gn
     for k, mid in enumerate(np.arange(10e-9, 50e-9, 10e-9) + 5e-9):
         assert diff[np.searchsorted(gt, mid)] == pytest.approx(0.030 if k % 2 == 0 else -0.030, abs=1e-9)
-    # 20-80 % time of the second edge (a full 1 -> 0 swing, at 20 ns): 80 ps.
+    # 20-80 % time of the full swing at 20 ns
     lo, hi = 0.885 + 0.2 * 0.030, 0.885 + 0.8 * 0.030
     t80 = measure.first_crossing(gt, gp, hi, "fall", after=19.9e-9)
     t20 = measure.first_crossing(gt, gp, lo, "fall", after=19.9e-9)
     assert t20 - t80 == pytest.approx(80e-12, abs=2e-12)
-    # The edge starts at the bit boundary: its 50 % point is at 20 ns + 133/2 ps.
+    # edge starts at the bit boundary
     t50 = measure.first_crossing(gt, gp, 0.9, "fall", after=19.9e-9)
     assert t50 == pytest.approx(20e-9 + 80e-12 / 0.6 / 2, abs=2e-12)
 
@@ -46,23 +44,23 @@ def test_pattern_at_1g25_period_and_sign():
     t, vp, vn = stimulus.pattern(1.25e9, 0.0, 8e-9, env)
     gt, gp = fine(t, vp, 8e-9)
     falls = measure.crossings(gt, gp, 0.9, "fall")
-    # 1010: INP high in the first bit, a fall every 1.6 ns from 0.8 ns on.
+    # INP high in the first bit, then a fall every 1.6 ns
     assert np.interp(0.4e-9, t, vp) == pytest.approx(0.95)
     assert np.interp(1.2e-9, t, vp) == pytest.approx(0.85)
     assert falls[0] == pytest.approx(0.8e-9 + 80e-12 / 0.6 / 2, abs=2e-12)
     assert np.diff(falls) == pytest.approx(np.full(len(falls) - 1, 1.6e-9), abs=1e-13)
-    assert vp.max() - 0.9 == pytest.approx(0.05)          # 200 mVppd: +-50 mV a pin
+    assert vp.max() - 0.9 == pytest.approx(0.05)          # 200 mVppd, +-50 mV a pin
 
 
 def test_pattern_follows_envelope():
-    env = stimulus.ramp(0.0, 0.0, [(100.0, 100.0, True)])    # 0 -> 100 mVppd in 1 us
+    env = stimulus.ramp(0.0, 0.0, [(100.0, 100.0, True)])    # 0 to 100 mVppd in 1 us
     t, vp, vn = stimulus.pattern(100e6, 0.0, 1e-6, env)
-    # Bit k holds the envelope at its start: 100 mVppd/us x k x 10 ns.
+    # bit k holds the envelope at its start
     k = 50
     mid = k * 10e-9 + 5e-9
     level = np.interp(mid, t, vp - vn)
     assert abs(level) == pytest.approx(env(k * 10e-9) * 1e-3 / 2)
-    assert abs(level) == pytest.approx(0.025, abs=1e-9)   # 50 mVppd -> 25 mV differential
+    assert abs(level) == pytest.approx(0.025, abs=1e-9)   # 50 mVppd, 25 mV differential
 
 
 def test_ramp_envelope_legs():

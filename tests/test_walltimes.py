@@ -1,4 +1,3 @@
-"""tools/walltimes.py: a bench's wall time from its run folder's file times."""
 import os
 import subprocess
 import sys
