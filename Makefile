@@ -2,7 +2,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test pytest layout png signoff pending walltimes crossings wake-seeds ramp-halving powerup clean
+.PHONY: demo test pytest layout png signoff pending walltimes crossings wake-seeds ramp-halving powerup trim clean
 
 # the function bench at tt, its SD times
 demo:
@@ -66,6 +66,10 @@ powerup:
 	@for c in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim signoff/okalinksense.toml powerup --corner $$c --samples 0 -j 1 --out build/outside/powerup-$$c; \
 	done
+
+# production trim on the transistors: make trim CORNER=ss_cold SEED=3 (MODEL=params.json for the model)
+trim:
+	$(PYTHON) -m okalinksense.trim $(if $(MODEL),--model $(MODEL),--corner $(or $(CORNER),tt) $(if $(SEED),--seed $(SEED)))
 
 clean:
 	rm -rf build spec

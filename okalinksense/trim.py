@@ -1,16 +1,3 @@
-"""The production trim search (architecture plan, section Trim), independent of ngspice.
-
-A higher code is a higher threshold. One step at a code: PD pulse (the comparator's
-memory and the averagers cleared), check that SD stays low after the release with no
-signal, apply 60 mVppd 1010 at 100 Mb/s, read SD after >= 400 ns. The search sets the
-bits MSB first, each bit tried at 1 and kept when SD asserts (the threshold at that code
-is below 60 mVppd, so the code must go up). It ends on the largest code that asserts;
-a bracket check then runs both sides again: SD asserts at c and not at c+1.
-
-Without the PD pulse a comparator with hysteresis that asserted once stays asserted at
-codes up to the hysteresis higher, and the search lands too high (a test shows it).
-"""
-
 BITS = 5
 
 
@@ -63,3 +50,13 @@ def bits_of(code, bits=BITS):
     if not 0 <= code < (1 << bits):
         raise ValueError(f"code {code} out of range")
     return [(code >> b) & 1 for b in reversed(range(bits))]
+
+
+if __name__ == "__main__":
+    # The command lives in tester: run as __main__, this file is a second copy of the
+    # module, and its TrimError would not catch the one raised by okalinksense.trim.
+    import sys
+
+    from okalinksense.tester import main
+
+    sys.exit(main())

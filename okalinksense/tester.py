@@ -1,0 +1,328 @@
+import argparse
+import importlib
+import math
+import os
+import re
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError, bench, measure, trim
+from .bench import BenchError
+from .ngspice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = "signoff/okalinksense.limits.toml"
+CELLS = "signoff/okalinksense.toml"
+COMBINED = "sky130A/libs.tech/combined"
+RUN_FOLDER = "build/trim"
+PROGRAM = "okalinksense.trim"
+RESCAP = {"nom": "typical", "high": "high", "low": "low"}
+
+
+class TesterError(Exception):
+    """Bad input, or a part the tester cannot drive."""
+
+
+class Parser(argparse.ArgumentParser):
+    # one line on stderr, not argparse's usage block
+    def error(self, message):
+        raise TesterError(message)
+
+
+# corners and models
+
+def corner_table(path=ROOT / CORNERS):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TesterError(f"cannot read the corner table {path}: {error}") from None
+    table = {}
+    for entry in data.get("corner", []):
+        table[entry["name"]] = {"process": entry["process"], "vdd": float(entry["vdd"]),
+                                "temp": float(entry["temp"]), "res": entry.get("res", "nom"),
+                                "cap": entry.get("cap", "nom")}
+    if not table:
+        raise TesterError(f"no [[corner]] entries in {path}")
+    return table
+
+
+def corner(name, table):
+    if name not in table:
+        raise TesterError(f"unknown corner {name!r} (known: {', '.join(table)})")
+    return table[name]
+
+
+def model_files(pdk_root, entry):
+    """The kit's model files for a corner, in the order sign-off includes them."""
+    base = Path(pdk_root) / COMBINED
+    process, res, cap = entry["process"], entry["res"], entry["cap"]
+    if res not in RESCAP or cap not in RESCAP:
+        raise TesterError(f"res {res!r} and cap {cap!r}: each must be nom, high or low")
+    models = ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]
+    rescap = f"res_{RESCAP[res]}__cap_{RESCAP[cap]}"
+    return ([base / "continuous" / f"parameters_fet_{process}.spice",
+             base / "continuous" / f"parameters_res_{res}.spice",
+             base / "continuous" / f"parameters_cap_{cap}.spice"]
+            + [base / "continuous" / f"models_{m}.spice" for m in models]
+            + [base / "corners" / f"{process}.spice",
+               base / "corners" / process / "specialized_cells.spice",
+               base / "rescap" / f"{rescap}.spice",
+               base / "rescap" / f"{rescap}__lin.spice"])
+
+
+def header_text(name, entry, pdk_root, seed=None):
+    """The corner's header as sign-off writes it; a seed turns the mismatch switch on."""
+    lines = [f"* {name}" + (f" seed {seed}" if seed is not None else ""),
+             f".param MC_MM_SWITCH={0 if seed is None else 1}",
+             ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1",
+             ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    lines += [f".include {path}" for path in model_files(pdk_root, entry)]
+    lines.append(f".option seed={1 if seed is None else seed}")
+    lines += [f".temp {entry['temp']:g}", f".param vdd={entry['vdd']:g}"]
+    return "\n".join(lines) + "\n"
+
+
+# cells
+
+def cell_files(root=ROOT):
+    """Schematic file of each leaf cell, in the order of the models configuration."""
+    try:
+        data = tomllib.loads((root / CELLS).read_text())
+        names = data["library"]["cells"]
+        files = {c["name"]: c["schematic"] for c in data.get("cell", []) if "schematic" in c}
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise TesterError(f"cannot read the cell list in {root / CELLS}: {error}") from None
+    missing = [n for n in names if n not in files]
+    if missing:
+        raise TesterError(f"no schematic for {', '.join(missing)} in {root / CELLS}")
+    return [(n, root / files[n]) for n in names]
+
+
+def inline(path, root=ROOT, seen=()):
+    """A netlist file with its .include lines expanded (paths from the project root),
+    comment and blank lines dropped."""
+    path = Path(path)
+    if path in seen:
+        raise TesterError(f"{path} includes itself")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TesterError(f"cannot read {path}: {error.strerror}") from None
+    out = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        match = re.match(r"(?i)^\.include\s+(\S+)$", stripped)
+        if match:
+            name = match.group(1).strip("'\"")
+            out += inline(root / name, root, seen + (path,))
+        else:
+            out.append(line)
+    return out
+
+
+def cells_text(core=None, root=ROOT):
+    """The macro's leaf cells as one netlist; `core` replaces okl_core's schematic."""
+    lines = ["* okalinksense cells for the trim, generated by okalinksense.tester"]
+    for name, path in cell_files(root):
+        if name == "okl_core" and core is not None:
+            body = inline(core, root)
+            if not any(re.match(r"(?i)^\s*\.subckt\s+okl_core\s", line) for line in body):
+                raise TesterError(f"{core} holds no .subckt okl_core")
+            lines += [f"* okl_core, extracted netlist {core}"] + body + [""]
+        else:
+            lines += [f"* {name}"] + inline(path, root) + [""]
+    return "\n".join(lines)
+
+
+# parts under test
+
+class Transistors:
+    """The macro in ngspice, driven by the command bench's own Bench."""
+
+    figure = "assert_mvppd"
+
+    def __init__(self, folder, header, netlist, corner_name, entry, seed):
+        os.environ.update({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                           "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{entry['vdd']:g}",
+                           "SIGNOFF_TEMP": f"{entry['temp']:g}", "SIGNOFF_CORNER": corner_name,
+                           "SIGNOFF_PROCESS": entry["process"],
+                           "SIGNOFF_SEED": "" if seed is None else str(seed)})
+        self.bench = bench.Bench("threshold", bench.environment())
+        self.bench.condition("trim", bench.TRIM_VDD, bench.TRIM_TEMP)
+
+    def describe(self):
+        kind, heading = self.bench.core
+        return f"core netlist {kind} ({heading or 'no heading line for okl_core'})"
+
+    def step(self, code):
+        return self.bench.trim_step(code)
+
+    def assert_mvppd(self, code):
+        value, _ = self.bench.threshold(code, "ramp", bench.TRIM_VDD, bench.TRIM_TEMP, True,
+                                        f"assert_code{code:02d}")
+        self.bench.check_draw()
+        return value
+
+    def summary(self):
+        return f"{self.bench.runs} transient runs, ngspice {self.bench.session.seconds:.0f} s"
+
+
+class ModelPart:
+    """The behavioural model: SD after a PD pulse and then the stimulus held."""
+
+    figure = "assert_model_mvppd"
+
+    def __init__(self, model, source):
+        self.model, self.source = model, source
+        self.rate, self.target = bench.RATE_SLOW, bench.TARGET_MVPPD
+
+    def describe(self):
+        return f"model parameters {self.source} (figures are model figures)"
+
+    def step(self, code):
+        quiet = self.model.sd_asserts(0.0, code, rate_bps=self.rate)
+        asserted = self.model.sd_asserts(self.target, code, rate_bps=self.rate)
+        if not all(isinstance(x, (bool, np.bool_)) for x in (quiet, asserted)):
+            return None
+        return not bool(quiet), bool(asserted)
+
+    def assert_mvppd(self, code):
+        value = self.model.assert_mvppd(code, rate_bps=self.rate)
+        if (isinstance(value, bool) or not isinstance(value, (int, float))
+                or not (math.isfinite(value) and value > 0)):
+            raise MeasureError(f"the model gave assert amplitude {value!r} at code {code}")
+        return float(value)
+
+    def summary(self):
+        return "model, no simulation"
+
+
+# the command
+
+def code_value(text):
+    try:
+        code = int(text)
+    except ValueError:
+        raise TesterError(f"--code {text!r} is not a whole number") from None
+    if not 0 <= code < (1 << trim.BITS):
+        raise TesterError(f"--code {code} is outside 0 to {(1 << trim.BITS) - 1}")
+    return code
+
+
+def seed_value(text):
+    try:
+        seed = int(text)
+    except ValueError:
+        raise TesterError(f"--seed {text!r} is not a whole number") from None
+    if seed < 1:
+        raise TesterError(f"--seed {seed} must be 1 or more")
+    return seed
+
+
+def parser():
+    p = Parser(prog=f"python3 -m {PROGRAM}",
+               description="Binary-search the 5-bit trim code against 60 mVppd at 100 Mb/s "
+                           "(27 C, 1.8 V), then measure the assert amplitude at that code.")
+    p.add_argument("--corner", help="process corner (default tt)")
+    p.add_argument("--seed", type=seed_value, help="mismatch seed (default: nominal)")
+    p.add_argument("--core", help="extracted okl_core netlist in place of design/core.spice")
+    p.add_argument("--netlist", help="ready netlist of every leaf cell, as sign-off writes it")
+    p.add_argument("--model", help="model parameter file (JSON) in place of ngspice")
+    p.add_argument("--code", type=code_value, help="measure at this code, no search")
+    p.add_argument("--out", help=f"run folder (default {RUN_FOLDER}/CORNER[_seedN])")
+    return p
+
+
+def existing(text, what):
+    path = Path(text).resolve()
+    if not path.is_file():
+        raise TesterError(f"no {what} at {text}")
+    return path
+
+
+def load_model(path):
+    try:
+        module = importlib.import_module(".model", __package__)
+    except ImportError as error:
+        raise TesterError(f"the model cannot be loaded: {error}") from None
+    try:
+        return module.Model.load(path)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise TesterError(f"cannot load model parameters {path}: {error}") from None
+
+
+def transistor_part(args):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise TesterError("PDK_ROOT is not set")
+    name = args.corner or "tt"
+    entry = corner(name, corner_table())
+    core = existing(args.core, "core netlist") if args.core else None
+    netlist = existing(args.netlist, "cells netlist") if args.netlist else None
+    files = model_files(pdk_root, entry)
+    absent = [str(f) for f in files if not f.is_file()]
+    if absent:
+        more = f" and {len(absent) - 1} more" if len(absent) > 1 else ""
+        raise TesterError(f"the kit lacks {absent[0]}{more}")
+
+    default = f"{RUN_FOLDER}/{name}" + (f"_seed{args.seed}" if args.seed is not None else "")
+    folder = Path(args.out).resolve() if args.out else ROOT / default
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(header_text(name, entry, pdk_root, args.seed))
+    if netlist is None:
+        netlist = folder / "cells.spice"
+        netlist.write_text(cells_text(core))
+
+    # Bench reads the project from the working folder, as under sign-off
+    os.chdir(ROOT)
+    return Transistors(folder, header, netlist, name, entry, args.seed)
+
+
+def info(text):
+    print("# " + text, flush=True)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    start = time.monotonic()
+    try:
+        args = parser().parse_args(argv)
+        if args.model:
+            given = [o for o, v in (("--corner", args.corner), ("--seed", args.seed),
+                                    ("--core", args.core), ("--netlist", args.netlist)) if v is not None]
+            if given:
+                raise TesterError(f"{' and '.join(given)} cannot be given with --model "
+                                  "(the parameter file holds its own corner)")
+            path = existing(args.model, "model parameter file")
+            part = ModelPart(load_model(path), path)
+            label = "model"
+        else:
+            if args.core and args.netlist:
+                raise TesterError("--core and --netlist do not go together (the netlist holds its own core)")
+            part = transistor_part(args)
+            label = f"corner {args.corner or 'tt'}, " + (f"seed {args.seed}" if args.seed else "nominal")
+
+        info(f"{label}; {part.describe()}")
+        code = args.code
+        if code is None:
+            code, log = trim.search(part.step)
+            info("trim at 27 C, 1.8 V, 60 mVppd 1010 at 100 Mb/s: "
+                 + ", ".join(f"code {c} SD {int(a)}" for c, a in log) + f" -> code {code}")
+        amplitude = part.assert_mvppd(code)
+        info(f"{part.summary()}, wall {time.monotonic() - start:.0f} s")
+        print(measure.figure_line("code", code) + "\n" + measure.figure_line(part.figure, amplitude),
+              flush=True)
+        return 0
+    except (TesterError, trim.TrimError, MeasureError, BenchError, SimulationError) as error:
+        kind = "" if isinstance(error, TesterError) else f"{type(error).__name__}: "
+        print(f"{PROGRAM}: {kind}{error}", file=sys.stderr)
+        return 1
