@@ -148,34 +148,44 @@ alter @esp[gain] = 0
 alter @esn[gain] = 0
 tran 2p 12n 0 5p
 let rd = v(routmax)-v(routmin)
+let rfast = 1e30
 meas tran rfast avg rd from=4n to=12n
-set s_rf200 = $&rfast
+if rfast < 1e29
+  set s_rf200 = $&rfast
+end
 alter @efp[gain] = 0
 alter @efn[gain] = 0
 alter @esp[gain] = 0.05
 alter @esn[gain] = -0.05
 tran 5p 60n 0 5p
 let rd = v(routmax)-v(routmin)
+let rslow = 1e30
 meas tran rslow avg rd from=20n to=60n
-set s_rs200 = $&rslow
+if rslow < 1e29
+  set s_rs200 = $&rslow
+end
 alter @esp[gain] = 0
 alter @esn[gain] = 0
 alter @efp[gain] = 0.015
 alter @efn[gain] = -0.015
-alter @esp[gain] = 0
-alter @esn[gain] = 0
 tran 2p 12n 0 5p
 let rd = v(routmax)-v(routmin)
+let rfast = 1e30
 meas tran rfast avg rd from=4n to=12n
-set s_rf60 = $&rfast
+if rfast < 1e29
+  set s_rf60 = $&rfast
+end
 alter @efp[gain] = 0
 alter @efn[gain] = 0
 alter @esp[gain] = 0.015
 alter @esn[gain] = -0.015
 tran 5p 60n 0 5p
 let rd = v(routmax)-v(routmin)
+let rslow = 1e30
 meas tran rslow avg rd from=20n to=60n
-set s_rs60 = $&rslow
+if rslow < 1e29
+  set s_rs60 = $&rslow
+end
 alter @esp[gain] = 0
 alter @esn[gain] = 0
 * ratios less the zero-input offset

@@ -1,4 +1,4 @@
-okalinksense supply: active and power-down supply current, and each block's share (DR9)
+okalinksense supply: active and power-down supply current, and each block's share
 .include design/okalinksense.spice
 
 vdd VDD 0 {vdd}

@@ -51,12 +51,13 @@ XMI2P pd_i pdb VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 XMI2N pd_i pdb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dac line, biased through power-down
-* five reference fingers in series, 0.43 uA
-XMNK5 vbd IBIAS nk4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNK4 nk4 IBIAS nk3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNK3 nk3 IBIAS nk2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNK2 nk2 IBIAS nk1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNK1 nk1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* five reference fingers in series, 0.48 uA
+* W=0.575 sets the dac step, 13 % above the 0.5 um finger, for range
+XMNK5 vbd IBIAS nk4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNK4 nk4 IBIAS nk3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNK3 nk3 IBIAS nk2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNK2 nk2 IBIAS nk1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNK1 nk1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
 * diode, 13 units
 XMPK0 pk vbd VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPK1 pk vbd VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -76,106 +77,106 @@ XMPKC vbd VSS pk VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 p
 * awake only, at the diode's density
 * its gm takes up the charge of the unit drains that fall at wake
 XMNAS vbd pdb na5 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNA0_5 na5 IBIAS na0_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA0_4 na0_4 IBIAS na0_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA0_3 na0_3 IBIAS na0_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA0_2 na0_2 IBIAS na0_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA0_1 na0_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA1_5 na5 IBIAS na1_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA1_4 na1_4 IBIAS na1_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA1_3 na1_3 IBIAS na1_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA1_2 na1_2 IBIAS na1_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA1_1 na1_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA2_5 na5 IBIAS na2_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA2_4 na2_4 IBIAS na2_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA2_3 na2_3 IBIAS na2_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA2_2 na2_2 IBIAS na2_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA2_1 na2_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA3_5 na5 IBIAS na3_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA3_4 na3_4 IBIAS na3_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA3_3 na3_3 IBIAS na3_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA3_2 na3_2 IBIAS na3_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA3_1 na3_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA4_5 na5 IBIAS na4_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA4_4 na4_4 IBIAS na4_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA4_3 na4_3 IBIAS na4_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA4_2 na4_2 IBIAS na4_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA4_1 na4_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA5_5 na5 IBIAS na5_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA5_4 na5_4 IBIAS na5_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA5_3 na5_3 IBIAS na5_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA5_2 na5_2 IBIAS na5_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA5_1 na5_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA6_5 na5 IBIAS na6_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA6_4 na6_4 IBIAS na6_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA6_3 na6_3 IBIAS na6_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA6_2 na6_2 IBIAS na6_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA6_1 na6_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA7_5 na5 IBIAS na7_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA7_4 na7_4 IBIAS na7_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA7_3 na7_3 IBIAS na7_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA7_2 na7_2 IBIAS na7_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA7_1 na7_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA8_5 na5 IBIAS na8_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA8_4 na8_4 IBIAS na8_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA8_3 na8_3 IBIAS na8_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA8_2 na8_2 IBIAS na8_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA8_1 na8_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA9_5 na5 IBIAS na9_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA9_4 na9_4 IBIAS na9_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA9_3 na9_3 IBIAS na9_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA9_2 na9_2 IBIAS na9_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA9_1 na9_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA10_5 na5 IBIAS na10_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA10_4 na10_4 IBIAS na10_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA10_3 na10_3 IBIAS na10_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA10_2 na10_2 IBIAS na10_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA10_1 na10_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA11_5 na5 IBIAS na11_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA11_4 na11_4 IBIAS na11_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA11_3 na11_3 IBIAS na11_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA11_2 na11_2 IBIAS na11_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA11_1 na11_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA12_5 na5 IBIAS na12_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA12_4 na12_4 IBIAS na12_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA12_3 na12_3 IBIAS na12_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA12_2 na12_2 IBIAS na12_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA12_1 na12_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA13_5 na5 IBIAS na13_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA13_4 na13_4 IBIAS na13_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA13_3 na13_3 IBIAS na13_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA13_2 na13_2 IBIAS na13_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA13_1 na13_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA14_5 na5 IBIAS na14_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA14_4 na14_4 IBIAS na14_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA14_3 na14_3 IBIAS na14_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA14_2 na14_2 IBIAS na14_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA14_1 na14_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA15_5 na5 IBIAS na15_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA15_4 na15_4 IBIAS na15_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA15_3 na15_3 IBIAS na15_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA15_2 na15_2 IBIAS na15_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA15_1 na15_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA16_5 na5 IBIAS na16_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA16_4 na16_4 IBIAS na16_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA16_3 na16_3 IBIAS na16_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA16_2 na16_2 IBIAS na16_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA16_1 na16_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA17_5 na5 IBIAS na17_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA17_4 na17_4 IBIAS na17_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA17_3 na17_3 IBIAS na17_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA17_2 na17_2 IBIAS na17_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA17_1 na17_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA18_5 na5 IBIAS na18_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA18_4 na18_4 IBIAS na18_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA18_3 na18_3 IBIAS na18_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA18_2 na18_2 IBIAS na18_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA18_1 na18_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA19_5 na5 IBIAS na19_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA19_4 na19_4 IBIAS na19_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA19_3 na19_3 IBIAS na19_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA19_2 na19_2 IBIAS na19_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNA19_1 na19_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNA0_5 na5 IBIAS na0_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA0_4 na0_4 IBIAS na0_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA0_3 na0_3 IBIAS na0_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA0_2 na0_2 IBIAS na0_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA0_1 na0_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA1_5 na5 IBIAS na1_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA1_4 na1_4 IBIAS na1_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA1_3 na1_3 IBIAS na1_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA1_2 na1_2 IBIAS na1_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA1_1 na1_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA2_5 na5 IBIAS na2_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA2_4 na2_4 IBIAS na2_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA2_3 na2_3 IBIAS na2_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA2_2 na2_2 IBIAS na2_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA2_1 na2_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA3_5 na5 IBIAS na3_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA3_4 na3_4 IBIAS na3_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA3_3 na3_3 IBIAS na3_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA3_2 na3_2 IBIAS na3_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA3_1 na3_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA4_5 na5 IBIAS na4_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA4_4 na4_4 IBIAS na4_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA4_3 na4_3 IBIAS na4_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA4_2 na4_2 IBIAS na4_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA4_1 na4_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA5_5 na5 IBIAS na5_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA5_4 na5_4 IBIAS na5_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA5_3 na5_3 IBIAS na5_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA5_2 na5_2 IBIAS na5_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA5_1 na5_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA6_5 na5 IBIAS na6_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA6_4 na6_4 IBIAS na6_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA6_3 na6_3 IBIAS na6_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA6_2 na6_2 IBIAS na6_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA6_1 na6_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA7_5 na5 IBIAS na7_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA7_4 na7_4 IBIAS na7_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA7_3 na7_3 IBIAS na7_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA7_2 na7_2 IBIAS na7_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA7_1 na7_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA8_5 na5 IBIAS na8_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA8_4 na8_4 IBIAS na8_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA8_3 na8_3 IBIAS na8_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA8_2 na8_2 IBIAS na8_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA8_1 na8_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA9_5 na5 IBIAS na9_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA9_4 na9_4 IBIAS na9_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA9_3 na9_3 IBIAS na9_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA9_2 na9_2 IBIAS na9_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA9_1 na9_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA10_5 na5 IBIAS na10_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA10_4 na10_4 IBIAS na10_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA10_3 na10_3 IBIAS na10_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA10_2 na10_2 IBIAS na10_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA10_1 na10_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA11_5 na5 IBIAS na11_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA11_4 na11_4 IBIAS na11_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA11_3 na11_3 IBIAS na11_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA11_2 na11_2 IBIAS na11_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA11_1 na11_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA12_5 na5 IBIAS na12_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA12_4 na12_4 IBIAS na12_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA12_3 na12_3 IBIAS na12_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA12_2 na12_2 IBIAS na12_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA12_1 na12_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA13_5 na5 IBIAS na13_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA13_4 na13_4 IBIAS na13_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA13_3 na13_3 IBIAS na13_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA13_2 na13_2 IBIAS na13_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA13_1 na13_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA14_5 na5 IBIAS na14_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA14_4 na14_4 IBIAS na14_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA14_3 na14_3 IBIAS na14_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA14_2 na14_2 IBIAS na14_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA14_1 na14_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA15_5 na5 IBIAS na15_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA15_4 na15_4 IBIAS na15_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA15_3 na15_3 IBIAS na15_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA15_2 na15_2 IBIAS na15_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA15_1 na15_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA16_5 na5 IBIAS na16_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA16_4 na16_4 IBIAS na16_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA16_3 na16_3 IBIAS na16_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA16_2 na16_2 IBIAS na16_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA16_1 na16_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA17_5 na5 IBIAS na17_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA17_4 na17_4 IBIAS na17_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA17_3 na17_3 IBIAS na17_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA17_2 na17_2 IBIAS na17_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA17_1 na17_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA18_5 na5 IBIAS na18_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA18_4 na18_4 IBIAS na18_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA18_3 na18_3 IBIAS na18_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA18_2 na18_2 IBIAS na18_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA18_1 na18_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA19_5 na5 IBIAS na19_4 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA19_4 na19_4 IBIAS na19_3 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA19_3 na19_3 IBIAS na19_2 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA19_2 na19_2 IBIAS na19_1 VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
+XMNA19_1 na19_1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.575 L=0.5 ad=0.167 as=0.167 pd=1.73 ps=1.73
 XMPA0 pa vbd VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
 XMPA1 pa vbd VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
 XMPA2 pa vbd VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16

@@ -445,22 +445,113 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
   the deep n-well closed before the next group's start is taken. DRC, LVS and the layout
   fault pass (run C).
 
-## One seed out of the trim range with the two-row layout (okl_comp)
+## One seed out of the trim range with the two-row layout (okl_comp, okl_bias)
 - Seen: CI run B (commit d453a4a, clean clone): sample 18 of the 20-seed threshold run did
   not assert at 60 mVppd at code 16, 8, 4, 2 or 1, and the trim ended at code 0 (an error).
   In run A, on the one-row layout, all 20 seeds trimmed at codes 9 to 28.
 - Cause: the two-row layout extracts the same devices in another order, so each seed draws
   its mismatch differently. Sample 18 thresholds at 106.6 mVppd at code 16 and 58.5 mVppd
-  at code 0 (ramps at tt on run C's netlist), so it sat exactly at the range's low end. Run
-  C's other 19 seeds trimmed at codes 8 to 26, so the range was about two codes low. The
-  base current cannot drop to move it, because it also holds the code-0 sign at ff_hot
-  (+0.28 mV). The comparator's assert trip was at +3.0 mV (mean of 20 comp-bench samples),
-  so the sign row left 3 mV of unused margin there.
-- Fix: the comparator's AVGN-side input device is 5 % wider (W=840, nf=84), a built-in
-  offset of -2.7 mV: trip points +0.31 and -5.92 mV, window 6.23 mV (comp bench, tt, mean
-  of 20 samples). A trial at 7.5 % moved samples 18 and 7 by four codes each (to 4 and 30),
-  too far up. With 5 %, `signoff sim signoff/okalinksense.toml threshold --corner tt` on the
-  extracted core trims all 20 seeds at codes 3 to 29 (nominal 17), 56.4 to 59.6 mVppd,
-  hysteresis 2.25 to 3.90 dB. The untrimmed threshold is 52.2 mVppd mean with 16.4 mVppd
-  sigma over the seeds, twice the 8 mVppd aim, and the code spread is 6.0 codes sigma, so
-  both ends keep only two or three codes. The code-0 sign row is untouched.
+  at code 0 (ramps at tt on run C's netlist), exactly at the range's low end. The base
+  current cannot drop to move the range, because it also holds the code-0 sign at ff_hot
+  (+0.28 mV). The comparator's assert trip sat at +3.0 mV (mean of 20 comp-bench samples), so
+  the sign row left 3 mV of unused margin there.
+- First fix: the comparator's AVGN-side input device 5 % wider (W=840, nf=84), a built-in
+  offset of -2.7 mV: trip points +0.31 and -5.92 mV, window 6.23 mV (comp bench, tt, mean of
+  20 samples). A 7.5 % trial moved samples 18 and 7 by four codes (to 4 and 30). With 5 %,
+  CI's 20 seeds trimmed at codes 3 to 29 (threshold bench, tt, and CI run D on 002ca74), but
+  the 20 seeds of `make wake-seeds` then put one seed beyond code 31 (56.7 mVppd at code 31).
+- Cause: the untrimmed threshold has a sigma of 16.4 mVppd (run D's seeds, twice the 8 mVppd
+  aim), about 6 codes, so the 32 codes cover only about 2.6 sigma each side.
+- Fix: the DAC reference fingers (XMNK, and the awake-only XMNA at the same density) W=0.575
+  instead of 0.5, which raises every unit by 13 % (IDAC at code 16 703 nA against 622 nA, dac
+  bench, tt) and the step to about 2.3-2.6 mVppd. Threshold bench at tt: the 20 seeds of CI
+  trim at codes 2 to 25 (nominal 14), 56.4 to 59.6 mVppd, hysteresis 2.28 to 3.91 dB; the 20
+  seeds of `make wake-seeds` trim at codes 5 to 27. Held code: 56.6 tt, 56.4 ss_cold, 63.1
+  ff_hot mVppd, hysteresis 2.90, 2.46 and 2.90 dB. The larger base also lifts the code-0 sign
+  to +0.49 mV at ff_hot (dcsign bench). Sample 18 keeps exactly two codes below it, so the
+  spread still decides the range; the core's offset is the largest share (offset budget).
+
+## Methods of the benches and the trim
+These paragraphs hold the reasoning that used to open the benches and modules.
+
+### Function bench
+The macro runs at code 16, since the bench checks function and not the threshold. PD is
+released at 100 ns, and SD must stay below a tenth of the supply in power-down and in the
+500 ns of silence that follow, or no figure is printed. Each delay is measured from the start
+of its window with SD read at half the supply, and response_ns is the largest.
+
+| from | input | figure |
+|---|---|---|
+| 600 ns | 200 mVppd 1010 at 1.25 Gb/s | assert_200_ns |
+| 1600 ns | zero differential | deassert_silence_ns |
+| 2600 ns | 400 mVppd 1010 at 1.25 Gb/s | assert_400_ns |
+| 3600.4 ns | held level, INP high and INN low | deassert_held_ns |
+
+The held level starts in the middle of a high bit, because 3600 ns is a period boundary, and
+it decays through the coupling network. A delay outside 0 to 1000 ns means that its measure
+missed the edge, and then nothing is printed.
+
+### Supply bench
+The power-down current is the mean of a transient with PD high, not an operating point,
+because a failed operating point is silently replaced by a transient one. active_ua is the
+larger of the means with no signal and with 400 mVppd at 1.25 Gb/s, and the 10 uA reference
+has its own source. A second copy of the leaf blocks, with an ammeter in each block's VDD,
+gives each block's share. share_gap_ua, the idle shares less the macro's idle current, must be
+near zero, which shows that the copy is wired as the top file (kept equal by hand).
+
+### Stability bench
+The loop gain is read by double injection (Middlebrook) on probed copies of okl_max and
+okl_min, with a series voltage probe and a shunt current probe between the sensing side of OUT
+(follower sources and p-wells) and its driving side (pull-ups, sinks, clamps, load). With
+Tv = -v(OUT)/v(os) and Ti = i/(1 - i), T = (Tv Ti - 1)/(Tv + Ti + 2), and the phase margin is
+interpolated where |T| crosses 1. A case is printed only when the real part of T at low
+frequency is above 1 and |T| crosses unity, at the tie and with the inputs 60 mV apart.
+Extracted devices are renumbered, so the loops cannot be broken in the extracted netlist. The
+copies carry each net's total extracted capacitance lumped to VSS instead, typed in from
+`signoff extract signoff/okl_core.toml`, and must be kept equal to design/max.spice and
+design/min.spice by hand.
+
+### Core bench
+The inputs sit at VDD/4 through 50 ohm, the source impedance that okl_input presents at speed,
+and swap by 30 mV at 2 ns and 4 ns. The hand-over runs from the ideal max or min reaching 90 %
+of its new value to the output's first return to 90 %. An output whose final value is at or
+below its tie level never settled, so no hand-over is printed. The rectification chain
+(okl_input, okl_core, okl_vtoi) takes 1010 at 1.25 Gb/s and at 100 Mb/s at 200 and 60 mVppd,
+and each ratio takes the means less the chain's zero-input offset. Each mean is cleared before
+its measure and printed only when measured, since a failed measure in ngspice keeps its old
+value (the 60 mVppd means used to reuse the 200 mVppd vectors).
+
+### Comparator and DAC benches
+The comparator bench replaces the averagers by 33.4 kohm and 0.9 pF, gives the comparator its
+own supply, presets AVGN above AVGP, releases, steps, then sweeps a 5 mV/us triangle for the
+trip points. The DAC bench reads the codes awake at DC, then releases PD at 200 ns. Settling
+is the last time the current is more than 2 % from its final value, and a code still off at
+the end reads 1000 ns. Gear integration is used because the trapezoidal rule rings in the
+source's current.
+
+### Headroom bench
+The inputs sit 100 mV either side of VDD/4, and only the winning cells' devices are read,
+because the losing followers are off by design.
+
+### Measurements, stimulus and ngspice sessions
+Every measurement returns a finite number or raises MeasureError, so a missing vector, a NaN
+or a crossing that did not happen never becomes a figure. A ramp threshold is read only inside
+the ramp's slow windows, at least the settling time after a window starts. A 1010 pattern of
+A mVppd swings each pin by A/4, and 80 ps from 20 to 80 % is 133 ps from 0 to 100 %. A session
+reads its deck once, so every analysis in it sees one mismatch draw, and alterparam with reset
+keeps the draw. reset also returns the circuit to the deck's .temp, so the temperature is set
+with `option temp` after the last reset. Results come only from raw files written in the run,
+and any error line raises SimulationError. tools/walltimes.py prints the second-to-last line
+of its docstring as its usage, so that line must stay.
+
+### Trim
+Each step is a PD pulse, a check that SD stays low after the release with no signal, then
+60 mVppd 1010 at 100 Mb/s with SD read at least 400 ns later. The bits are set MSB first, each
+kept when SD asserts, and a bracket runs both sides again (SD asserts at c and not at c + 1).
+Without the PD pulse, a comparator that asserted once stays asserted at codes up to the
+hysteresis higher, and the search lands too high (tests/test_trim.py: 3 dB lands on code 31).
+`python3 -m okalinksense.trim` lives in okalinksense/tester.py, and trim.py only hands over to
+it: run as a script, trim.py would be a second copy of the module, whose TrimError would not
+catch the one that the search raises. The command's default core is the schematic, while
+sign-off simulates the extracted core, so the two land on different codes (give
+`--core build/extracted/okl_core.spice` for the drawn core).

@@ -32,8 +32,10 @@ headroom row miss there as they do at the locked corners (signoff/pending).
 
 The quiet bench trims each of 20 mismatch seeds (`--samples 20 --seed 1`, which are not the
 seeds of CI's trimmed_threshold run) at 27 C and 1.8 V, then releases PD with no signal and
-reads SD for 1 us. Codes 6 to 25; SD at most 27.9 uV against the 0.18 V row; the margin of
-V(AVGN) - V(AVGP) over the comparator's upper trip is 8.6 to 15.3 mV. Met on every seed.
+reads SD for 1 us. On commit 002ca74 (comparator offset, old DAC step) one seed ended the trim
+at code 31. With the DAC step 13 % larger (the working tree after 1fcd352, extracted core) all
+20 trim at codes 5 to 27, SD stays at most 27.9 uV against the 0.18 V row, and the margin of
+V(AVGN) - V(AVGP) over the comparator's upper trip is 7.9 to 18.2 mV. Met on every seed.
 
 ## Slow ramp rate halved (`make ramp-halving`)
 
