@@ -2,7 +2,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test pytest layout png signoff pending walltimes crossings wake-seeds ramp-halving powerup trim clean
+.PHONY: demo test pytest layout png signoff pending walltimes crossings wake-seeds ramp-halving powerup trim stability-cells clean
 
 # the function bench at tt, its SD times
 demo:
@@ -70,6 +70,11 @@ powerup:
 # production trim on the transistors: make trim CORNER=ss_cold SEED=3 (MODEL=params.json for the model)
 trim:
 	$(PYTHON) -m okalinksense.trim $(if $(MODEL),--model $(MODEL),--corner $(or $(CORNER),tt) $(if $(SEED),--seed $(SEED)))
+
+# the stability bench's probed core copies, from the cells and the extracted core
+stability-cells:
+	$(SIGNOFF) extract signoff/okl_core.toml
+	$(PYTHON) tools/stability_cells.py
 
 clean:
 	rm -rf build spec

@@ -507,9 +507,15 @@ Tv = -v(OUT)/v(os) and Ti = i/(1 - i), T = (Tv Ti - 1)/(Tv + Ti + 2), and the ph
 interpolated where |T| crosses 1. A case is printed only when the real part of T at low
 frequency is above 1 and |T| crosses unity, at the tie and with the inputs 60 mV apart.
 Extracted devices are renumbered, so the loops cannot be broken in the extracted netlist. The
-copies carry each net's total extracted capacitance lumped to VSS instead, typed in from
-`signoff extract signoff/okl_core.toml`, and must be kept equal to design/max.spice and
-design/min.spice by hand.
+copies carry each net's total extracted capacitance lumped to VSS instead. They are written to
+benches/stability_cells.spice by tools/stability_cells.py (`make stability-cells`) from the
+cells and `signoff extract signoff/okl_core.toml`, and tests/test_stability_cells.py fails
+when the committed copies differ from design/max.spice and design/min.spice. Of OUT's total,
+7 fF a follower is put on the sensing side as the isolated p-well's share (an estimate, not
+read from the extraction). With every internal net lumped (the hand-typed deck had left out
+the current-source and reference nodes), the phase margins are 64.1, 66.3 and 66.1 deg for
+the max circuit and 70.2, 62.0 and 77.9 deg for the min circuit at tt, ss_cold and ff_hot
+(stability bench, working tree).
 
 ### Core bench
 The inputs sit at VDD/4 through 50 ohm, the source impedance that okl_input presents at speed,
