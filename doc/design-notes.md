@@ -471,6 +471,35 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
   to +0.49 mV at ff_hot (dcsign bench). Sample 18 keeps exactly two codes below it, so the
   spread still decides the range; the core's offset is the largest share (offset budget).
 
+## Lowest codes below the no-signal level (okl_comp, okl_bias, open)
+- Seen: in the model work, the comparator's trip points fitted against the triangle's slope
+  (3.7, 1.85, 0.93 and 0.46 mV/us at tt) move as slope^(2/3), and extrapolate to a static
+  upper trip of about -1.96 mV and a static window of about 1.4 mV, against +0.31 and 6.2 mV
+  on the comp bench's ramp. A transient of okl_bias, okl_vtoi and okl_comp with OUTMAX and
+  OUTMIN held at the core's zero-input levels (0.396 and 0.394 V), PD released at 100 ns, then
+  20 us: SD rises at code 0 at tt (by 1 us) and at code 1 at ff_hot (4.8 us, tt's core
+  offset), and stays low at codes 1 and 2 at tt and 2 and 3 at ff_hot (working tree).
+- Cause: the cross-coupled loads give little static hysteresis. Most of the window on a
+  ramp is the comparator's delay at small overdrive, which is also why halving the ramp
+  rate moves the threshold (doc/outside-runs.md). With the comparator's built-in offset
+  that centres the trim range, the static upper trip lies above V(AVGP) - V(AVGN) at the
+  lowest codes. The dc_sign_code0 row still holds, since it reads the sign of
+  V(AVGN) - V(AVGP) and not the trip.
+- Open: only parts whose offset works against the assert land at the lowest codes, and the
+  trim's no-signal check would stop on such a code. Trimmed parts keep 7.9 to 18.2 mV of
+  margin (make wake-seeds). A comparator with more static hysteresis, or a smaller offset
+  spread, would free the lowest codes again (signoff/pending, dac_code0).
+
+## V-to-I gain over the corners (okl_vtoi)
+- Seen: vtoi bench (DC, code 16): 0.879 tt, 0.998 ss_cold, 0.750 ff_hot. RL and Rs are the
+  same resistor, so the spread comes from the pair's 2/gm beside Rs (weak inversion, so it
+  follows absolute temperature) and the averager switches, not from the resistor corners.
+- Effect: it moves the held-code threshold with temperature (56.4 mVppd at ss_cold against
+  63.1 at ff_hot, threshold bench), within the held-code rows; the plan's share for Rs_eff
+  (4 %) is exceeded. The row vtoi_gain holds the gain in its designed range (0.7 to 1.05),
+  and the planted fault with half the degeneration squares gives 1.36, 1.61 and 1.10 (tt,
+  ss_cold, ff_hot).
+
 ## Methods of the benches and the trim
 These paragraphs hold the reasoning that used to open the benches and modules.
 
