@@ -42,9 +42,10 @@ V(AVGN) - V(AVGP) over the comparator's upper trip is 7.9 to 18.2 mV. Met on eve
 The threshold bench at tt, nominal devices, with the slow ramp at its normal rate and at half
 of it. Both trim to code 14. Normal rate: assert 58.00 mVppd, deassert 41.93 mVppd. Half rate:
 assert 55.66 mVppd (-4.0 %), deassert 44.25 mVppd (+5.5 %). The aim of a shift below 1 % is
-missed. The likely cause, not yet shown by a run, is the comparator's delay at small overdrive
-(about 150 ns at 20 mV in the comp bench, longer near the trip) added to the averager's lag, so
-the threshold bench's assert and deassert read late at the normal rate.
+missed. The cause is the comparator's delay at small overdrive: in the model work its trip
+points on a triangle at 3.7, 1.85, 0.93 and 0.46 mV/us moved as the slope to the power 2/3
+(tt), so most of the window on a ramp is delay, and a slower ramp reads both trips nearer the
+static ones (doc/design-notes.md, 'Lowest codes below the no-signal level').
 
 ## Power-up (`make powerup`)
 
