@@ -1,5 +1,6 @@
-"""Command benches threshold, threshold_halved, rate, wake and quiet."""
+"""Command benches threshold, threshold_halved, rate, wake, quiet and model."""
 
+import math
 import os
 import re
 import sys
@@ -8,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, measure, stimulus, trim
+from . import MeasureError, characterise, measure, stimulus, trim
+from .model import Model, ModelError
 from .ngspice import Session, SimulationError
 
 TOP = "design/okalinksense.spice"
@@ -27,7 +29,7 @@ WAKE_MVPPD, WAKE_SPAN = 200.0, 1000e-9  # burst from PD falling, simulated 1 us
 OFF = 1.0                               # s: program delay that keeps it off
 DRAW_TOL = 1e-5                         # V: operating-point noise; a new draw moves mV
 QUIET_SPAN = 1000e-9                    # no-signal window after PD falls (quiet bench)
-BENCHES = ("threshold", "threshold_halved", "rate", "wake", "quiet")
+BENCHES = ("threshold", "threshold_halved", "rate", "wake", "quiet", "model")
 SAVED = ["v(sd)", "v(pd)", "v(ibias)", "v(xdut.avgp)", "v(xdut.avgn)"]
 
 
@@ -126,7 +128,7 @@ def programs_for(name):
     trim_env = stimulus.constant(T_QUIET, TARGET_MVPPD, TRIM_READ)
     t, p, _ = stimulus.pattern(RATE_SLOW, T_QUIET, TRIM_READ, trim_env, vcm=0.0)
     progs.append(Program("trim", t, p, trim_env, TRIM_READ))
-    if name in ("threshold", "threshold_halved", "rate"):
+    if name in ("threshold", "threshold_halved", "rate", "model"):
         slow = RAMP_SLOW_PER_US / (2.0 if name == "threshold_halved" else 1.0)
         env = ramp_envelope(rising_only=(name == "rate"), slow=slow)
         t, p, _ = stimulus.pattern(RATE_SLOW, T_QUIET, env.end, env, vcm=0.0)
@@ -302,6 +304,70 @@ class Bench:
              f"step and after the last measurement")
 
 
+def model_figures(bench, env, code):
+    """Fit the model at the corner, then set its assert threshold against the transistors'."""
+    vdd, temp = env["vdd"], env["temp"]
+    start = time.monotonic()
+    params = characterise.characterise(bench.dir / "blocks", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                       env["root"], vdd, temp, code, RAMP_SLOW_PER_US * TARGET_MVPPD,
+                                       corner=os.environ.get("SIGNOFF_CORNER", ""))
+    model = Model.from_params(params)
+    model.save(bench.dir / "model_params.json")
+    info(f"blocks characterised in {time.monotonic() - start:.0f} s; parameters in "
+         f"{bench.dir / 'model_params.json'}")
+    assert_mv, deassert_mv = bench.threshold(code, "ramp", vdd, temp, False, "held")
+    bench.check_draw()
+    # the model on the ramp the transistors were read on
+    ramp = RAMP_SLOW_PER_US * bench.gains["ramp"]
+    model_assert = model.assert_mvppd(code, RATE_SLOW, ramp)
+    model_deassert = model.deassert_mvppd(code, RATE_SLOW, ramp)
+    info("figures named model_* are the model's; transistor_* are the transistors'; fit_* are "
+         "the fitted block parameters")
+    core, vtoi, comp, dac = params["core"], params["vtoi"], params["comp"], params["dac"]
+    return [
+        ("error_pct", percent_error(model_assert, assert_mv)),
+        ("assert_model_mvppd", model_assert),
+        ("assert_transistor_mvppd", assert_mv),
+        ("code", code),
+        ("deassert_model_mvppd", model_deassert),
+        ("deassert_transistor_mvppd", deassert_mv),
+        ("deassert_error_pct", percent_error(model_deassert, deassert_mv)),
+        ("assert_model_static_mvppd", model.assert_mvppd(code, RATE_SLOW)),
+        ("assert_model_1g25_mvppd", model.assert_mvppd(code, RATE_FAST, ramp)),
+        ("fit_core_offset_mv", core["offset_mv"]),
+        ("fit_core_k", core["k"]),
+        ("fit_core_k30", core["k30"]),
+        ("fit_core_width_mv", core["width_mv"]),
+        ("fit_rect_ratio_100m_60", model.core.rect_ratio(RATE_SLOW, 60.0)),
+        ("fit_rect_ratio_1g25_60", model.core.rect_ratio(RATE_FAST, 60.0)),
+        ("fit_core_bw_max_ghz", core["bw_max_ghz"]),
+        ("fit_core_bw_min_ghz", core["bw_min_ghz"]),
+        ("fit_input_gain", params["input"]["gain"]),
+        ("fit_vtoi_gain", vtoi["gain"]),
+        ("fit_vtoi_offset_mv", vtoi["offset_mv"]),
+        ("fit_vtoi_tau_ns", vtoi["tau_ns"]),
+        ("fit_dac_unit_na", dac["unit_na"]),
+        ("fit_dac_base_na", dac["base_na"]),
+        ("fit_dac_mv_per_unit", dac["unit_na"] * dac["transresistance_kohm"] * 1e-3),
+        ("fit_trip_up_mv", comp["trip_up_mv"]),
+        ("fit_trip_dn_mv", comp["trip_dn_mv"]),
+        ("fit_trip_up_delay_mv", comp["up_delay_mv"]),
+        ("fit_trip_dn_delay_mv", comp["dn_delay_mv"]),
+        ("fit_noise_core_in_uv", core["noise_in_uv"]),
+        ("fit_noise_vtoi_out_uv", vtoi["noise_out_uv"]),
+        ("fit_noise_comp_in_uv", comp["noise_in_uv"]),
+        ("fit_noise_at_comparator_uv", model.noise_at_comparator_uv()),
+        ("fit_poly_noise_ratio", params["poly_noise_ratio"]),
+    ]
+
+
+def percent_error(value, reference):
+    """|value - reference| / reference in percent."""
+    if not (math.isfinite(value) and math.isfinite(reference) and reference > 0):
+        raise BenchError(f"no percentage of {value} against {reference}")
+    return abs(value - reference) / reference * 100
+
+
 def info(text):
     print("# " + text, flush=True)
 
@@ -345,6 +411,8 @@ def main(argv=None):
             out = [("code", code), ("untrimmed_mvppd", untrimmed), ("assert_mvppd", assert_mv),
                    ("deassert_mvppd", deassert_mv),
                    ("hysteresis_db", measure.hysteresis_db(assert_mv, deassert_mv))]
+        elif name == "model":
+            out = model_figures(bench, env, code)
         elif name == "rate":
             slow, _ = bench.threshold(code, "ramp", vdd, temp, True, "rate_100m")
             fast, _ = bench.threshold(code, "fast", vdd, temp, True, "rate_1g25")
@@ -360,7 +428,8 @@ def main(argv=None):
              f"{vdd:g} V, {temp:g} C, schematic unless the core line says extracted")
         figures(out)
         return 0
-    except (BenchError, trim.TrimError, SimulationError, MeasureError) as error:
+    except (BenchError, trim.TrimError, SimulationError, MeasureError,
+            characterise.CharacterisationError, ModelError) as error:
         print(f"okalinksense.bench {name}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
