@@ -315,8 +315,8 @@ class Characterisation:
                 f"{SWEEP_LEAD + SWEEP_SPAN:g} {CORE_SWEEP_MV / 1e3:g})",
                 "Ecp c_ps c_cm c_d 0 0.5", "Ecn c_ns c_cm c_d 0 -0.5",
                 "Rcp c_ps c_inpa 50", "Rcn c_ns c_inna 50",
-                "* macro inputs: 0.9 V +- d/2 through 50 ohm",
-                "Vtcm t_cm 0 0.9", "Vtd t_d 0 dc 0 ac 1",
+                "* macro inputs: common mode +- d/2 through 50 ohm",
+                f"Vtcm t_cm 0 {VCM_IN:g}", "Vtd t_d 0 dc 0 ac 1",
                 "Etp t_ps t_cm t_d 0 0.5", "Etn t_ns t_cm t_d 0 -0.5",
                 "Rtp t_ps t_inp 50", "Rtn t_ns t_inn 50",
                 ".control", "set wr_vecnames", "set wr_singlescale", "option sparse",
@@ -401,7 +401,7 @@ class Characterisation:
                  f"{t_ramp:.9g} {x_lo:.9g} {t_ramp + SWEEP_SPAN:.9g} {x_hi:.9g})",
                  f"Evp v_outmax 0 vol = '{vmax:.9g} + 0.5*(v(v_x) - {off:.9g})'",
                  f"Evn v_outmin 0 vol = '{vmin:.9g} - 0.5*(v(v_x) - {off:.9g})'",
-                 "* comparator inputs at the averagers' levels, AVGP - AVGN = y",
+                 "* comparator inputs about the averagers' level, AVGP - AVGN = y, deasserted",
                  "Vky k_y 0 dc -0.01 ac 1", "Vkc k_c 0 dc 0.35",
                  "Ekp k_avgp k_c k_y 0 0.5", "Ekn k_avgn k_c k_y 0 -0.5",
                  "* a lone poly resistor into 1 pF: kT/C",
@@ -512,10 +512,10 @@ class Characterisation:
                                "noise_in_uv": self.params.pop("comp_noise_in_uv")}
 
     # rectified mean against rate and amplitude, through the input block
-    def rectification(self, rates=RATES, amplitudes=AMPLITUDES, step=None):
+    def rectification(self, rates=RATES, amplitudes=AMPLITUDES):
         t = self.fx("t", "top")
         deck = [self.deck_head("rectification against rate", "top"), *t.lines(),
-                "Vtcm t_cm 0 0.9"]
+                f"Vtcm t_cm 0 {VCM_IN:g}"]
         runs = []
         for i, rate in enumerate(rates):
             period = 2 / rate
@@ -539,23 +539,22 @@ class Characterisation:
                 name = f"rect_{i}_{amp:g}"
                 names.append((rate, amp, name, start, stop))
                 deck += [f"alter @ep{i}[gain] = {amp / 4e3:.9g}", f"alter @en{i}[gain] = {-amp / 4e3:.9g}",
-                         f"save {saved}", f"tran 2p {stop:.6g} 0 {step or max_step(rate):.6g}",
+                         f"save {saved}", f"tran 2p {stop:.6g} 0 {max_step(rate):.6g}",
                          f"write {name}.raw {saved}",
                          "destroy all",
                          f"alter @ep{i}[gain] = 0", f"alter @en{i}[gain] = 0"]
         deck += [".endc", ".end"]
         where, fig = run_deck(self.folder, "rect", "\n".join(deck) + "\n", ["m_offset"])
-        core, gain_in = self.params["core"], self.params["input"]["gain"]
+        from .model import Input
+        core, inp = self.params["core"], Input(self.params["input"])
         offset = fig["m_offset"] * 1e3
         table = np.zeros((len(rates), len(amplitudes)))
-        means = {}
         for rate, amp, name, start, stop in names:
             data = measure.read_raw(where / f"{name}.raw")
             vr = (data[f"v({t.probe('outmax')})"] - data[f"v({t.probe('outmin')})"]) * 1e3
             mean = window_mean(data["time"], vr, start, stop)
-            ideal = core["k"] * float(soft_abs(gain_in * amp / 2, core["width_mv"]))
-            table[rates.index(rate), amplitudes.index(amp)] = (mean - offset) / ideal
-            means[name] = mean
+            dc = core["k"] * float(soft_abs(inp.peak_mv(amp, rate), core["width_mv"]))
+            table[rates.index(rate), amplitudes.index(amp)] = (mean - offset) / dc
         self.params["rect"] = {"rates": list(rates), "amplitudes_mvppd": list(amplitudes),
                                "ratio": table.tolist(), "offset_mv": offset}
 
