@@ -20,7 +20,7 @@ SWEEP_LEAD, SWEEP_SPAN = 1e-6, 16e-6
 CODE_HOLD = 400e-9              # about 8 averager time constants a code
 VTOI_SWEEP_MV = 40.0
 RATES = (100e6, 250e6, 625e6, 1.25e9)
-AMPLITUDES = (30.0, 60.0, 120.0, 240.0)
+AMPLITUDES = (30.0, 60.0, 120.0, 240.0, 480.0)
 TRIP_SPAN_MV = (-16.0, 10.0)    # Vd range of the comparator triangle
 TRIP_LEAD = 1e-6                # PD pulse and release before the triangle
 TRIP_POWER = 2 / 3
@@ -458,6 +458,7 @@ class Characterisation:
             "gain": gain, "offset_mv": c0 - gain * self.params["core"]["offset_mv"],
             "tau_ns": 1e9 / (2 * math.pi * corner_frequency(ac["frequency"], ac["g"])),
             "noise_out_uv": rms(noise["frequency"], noise["onoise_spectrum"]) * 1e6,
+            "noise_in_uv": rms(noise["frequency"], noise["onoise_spectrum"]) / gain * 1e6,
             "avgp_v": fig["m_avgp"], "avgn_v": fig["m_avgn"],
         }
         self.params["dac"] = {
@@ -523,7 +524,7 @@ class Characterisation:
             deck.append(f"Vw{i} w{i} 0 PWL(0 0 {e:.6g} 1 {period / 2 - e:.6g} 1 {period / 2 + e:.6g} -1 "
                         f"{period - e:.6g} -1 {period + e:.6g} 1) r={e:.6g}")
             start = period * math.ceil(4e-9 / period)
-            count = max(2, math.ceil(8e-9 / period))
+            count = math.ceil(8e-9 / period)
             runs.append((i, rate, start, start + count * period))
         chain_p, chain_n = "t_cm", "t_cm"
         for i in range(len(rates)):

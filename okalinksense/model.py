@@ -8,6 +8,8 @@ import numpy as np
 
 LABEL = "okalinksense model parameters, fitted from block simulations (model figures, not transistors)"
 BISECT_LIMITS = (0.1, 2000.0)   # mVppd
+TRIM_READ_NS = 500.0
+AIRY_ZERO = 2.338107            # first zero of Ai(-z): the delay of a saddle-node on a ramp
 CODES = 32
 
 
@@ -104,6 +106,7 @@ class VtoI:
         self.offset_mv = _number(p["offset_mv"], "vtoi.offset_mv")
         self.tau_ns = _number(p["tau_ns"], "vtoi.tau_ns")
         self.noise_out_uv = _number(p.get("noise_out_uv", 0.0), "vtoi.noise_out_uv")
+        self.noise_in_uv = _number(p.get("noise_in_uv", 0.0), "vtoi.noise_in_uv")
         self.rt_kohm = _number(dac["transresistance_kohm"], "dac.transresistance_kohm")
         if self.gain <= 0:
             raise ModelError(f"vtoi.gain is {self.gain}: AVGP - AVGN must rise with OUTMAX - OUTMIN")
@@ -149,6 +152,31 @@ class Comparator:
 
     def dn_mv(self, slope_mv_per_us=0.0):
         return self.trip_dn_mv + self.dn_delay_mv * abs(slope_mv_per_us) ** self.power
+
+    def flip_us(self, start_mv, final_mv, tau_us, limit_us):
+        """Time to assert after AVGP - AVGN starts settling from start_mv to final_mv with tau_us,
+        or math.inf past limit_us.
+
+        Near its trip the comparator is a saddle-node, dx/dt = beta (Vd - trip) + x^2, and beta
+        follows from the ramp delay: delay = AIRY_ZERO beta^(-1/3).
+        """
+        if self.up_delay_mv <= 0 or abs(self.power - 2 / 3) > 1e-9:
+            return 0.0 if final_mv > self.trip_up_mv else math.inf
+        beta = (AIRY_ZERO / self.up_delay_mv) ** 3
+        mu = lambda t: beta * (final_mv + (start_mv - final_mv) * math.exp(-t / tau_us) - self.trip_up_mv)
+        x = -math.sqrt(-mu(0.0)) if mu(0.0) < 0 else 0.0
+        t = 0.0
+        while t < limit_us:
+            dt = min(1e-3, 0.02 / (abs(x) + math.sqrt(abs(mu(t))) + 1e-9))
+            k1 = mu(t) + x * x
+            k2 = mu(t + dt / 2) + (x + dt / 2 * k1) ** 2
+            k3 = mu(t + dt / 2) + (x + dt / 2 * k2) ** 2
+            k4 = mu(t + dt) + (x + dt * k3) ** 2
+            x += dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            t += dt
+            if x > 1e3:
+                return t
+        return math.inf
 
 
 class Model:
@@ -236,9 +264,16 @@ class Model:
                              f"mVppd at code {code}, {rate_bps:.4g} b/s")
         return found
 
-    def sd_asserts(self, amplitude_mvppd, code, rate_bps=100e6):
-        """SD after a PD pulse (deasserted) with the stimulus then held."""
-        return self.vd_mv(amplitude_mvppd, code, rate_bps) > self.comp.up_mv()
+    def sd_asserts(self, amplitude_mvppd, code, rate_bps=100e6, read_ns=TRIM_READ_NS):
+        """SD read_ns after a held stimulus begins, starting deasserted after a PD pulse (the trim
+        step reads at 500 ns); read_ns=math.inf for a stimulus held indefinitely."""
+        start = self.vd_mv(0.0, code, rate_bps)
+        final = self.vd_mv(amplitude_mvppd, code, rate_bps)
+        if final <= self.comp.trip_up_mv:
+            return False
+        if math.isinf(read_ns):
+            return True
+        return self.comp.flip_us(start, final, self.vtoi.tau_ns * 1e-3, read_ns * 1e-3) <= read_ns * 1e-3
 
     # noise
     def noise_at_comparator_uv(self):
@@ -262,23 +297,25 @@ CURVE_RATES = (100e6, 156.25e6, 250e6, 312.5e6, 500e6, 625e6, 1e9, 1.25e9)
 
 
 def curves(model, ramp_mvppd_per_us=0.0):
-    """(name, value) pairs of the model's threshold curves and noise figures."""
+    """(name, value or None, why none) of the model's threshold curves and noise figures."""
     code = int(model.params.get("code", 16))
     out = []
     for c in range(CODES):
         try:
-            out.append((f"model_assert_code{c:02d}_mvppd", model.assert_mvppd(c, 100e6, ramp_mvppd_per_us)))
+            out.append((f"model_assert_code{c:02d}_mvppd", model.assert_mvppd(c, 100e6, ramp_mvppd_per_us), ""))
         except ModelError:
-            out.append((f"model_assert_code{c:02d}_mvppd", None))
+            out.append((f"model_assert_code{c:02d}_mvppd", None, "SD asserts with no signal"))
     for rate in CURVE_RATES:
         name = f"model_assert_{rate / 1e6:g}mbps_mvppd".replace(".", "p")
-        out.append((name, model.assert_mvppd(code, rate, ramp_mvppd_per_us)))
+        out.append((name, model.assert_mvppd(code, rate, ramp_mvppd_per_us), ""))
+    trimmed = [c for c in range(CODES) if model.sd_asserts(60.0, c)]
     sigma = model.noise_at_comparator_uv()
-    out += [("model_noise_at_comparator_uv", sigma),
+    out += [("model_trim_code", max(trimmed) if trimmed else None, "no code asserts on 60 mVppd"),
+            ("model_noise_at_comparator_uv", sigma, ""),
             ("model_noise_input_mvppd", sigma * 1e-3 / model.gain_mv_per_mvppd(
-                model.assert_mvppd(code), code)),
-            ("model_window_static_mv", model.comp.trip_up_mv - model.comp.trip_dn_mv),
-            ("model_chatter_per_s", model.chatter_per_s())]
+                model.assert_mvppd(code), code), ""),
+            ("model_window_static_mv", model.comp.trip_up_mv - model.comp.trip_dn_mv, ""),
+            ("model_chatter_per_s", model.chatter_per_s(), "")]
     return code, out
 
 
@@ -294,10 +331,13 @@ def main(argv=None):
     except ModelError as error:
         print(f"okalinksense.model: {error}", file=sys.stderr)
         return 1
-    print(f"# model figures, static thresholds (1010 pattern), from {argv[0]} "
-          f"(corner {model.params.get('corner', '?')}); rate curve at code {code}")
-    for name, value in out:
-        print(f"{name} = {value:.6g}" if value is not None else f"# {name}: SD asserts with no signal")
+    p = model.params
+    print(f"# model figures, not transistors: {argv[0]} (corner {p.get('corner', '?')}, "
+          f"{p.get('vdd', '?')} V, {p.get('temp', '?')} C); static assert thresholds of a held 1010 "
+          f"pattern against code, and against rate at code {code}; the trim code reads SD "
+          f"{TRIM_READ_NS:g} ns after 60 mVppd starts")
+    for name, value, why in out:
+        print(f"{name} = {value:.6g}" if value is not None else f"# {name}: {why}")
     return 0
 
 

@@ -82,6 +82,26 @@ def test_sd_asserts_either_side_of_the_threshold():
     assert model.sd_asserts(1.01 * a, 17) and not model.sd_asserts(0.99 * a, 17)
 
 
+def test_saddle_node_flip_time_of_a_step():
+    delay = 0.85
+    model = Model.from_params(hand_params(comp__up_delay_mv=delay))
+    beta = (2.338107 / delay) ** 3
+    start, final = UP - 10.0, UP + 2.0
+    mu0, mu1 = beta * (start - UP), beta * (final - UP)
+    expected = (math.pi / 2 + math.atan(math.sqrt(-mu0 / mu1))) / math.sqrt(mu1)
+    assert model.comp.flip_us(start, final, 1e-6, 10.0) == pytest.approx(expected, abs=3e-3)
+    assert model.comp.flip_us(start, UP - 0.1, 1e-6, 10.0) == math.inf
+
+
+def test_a_small_overdrive_asserts_only_when_held_long():
+    model = Model.from_params(hand_params(comp__up_delay_mv=0.85))
+    a = closed_form(17, UP)
+    assert model.sd_asserts(1.005 * a, 17, read_ns=math.inf)
+    assert not model.sd_asserts(1.005 * a, 17)
+    assert model.sd_asserts(1.3 * a, 17)
+    assert not model.sd_asserts(0.99 * a, 17, read_ns=math.inf)
+
+
 def test_soft_corner_lowers_the_signal_near_zero():
     sharp = Model.from_params(hand_params())
     soft = Model.from_params(hand_params(core__width_mv=2.0))
@@ -274,3 +294,26 @@ def test_fixtures_drop_cells_and_their_loads():
     assert ports[-2:] == ["outmax", "outmin"] and "INP" not in ports
     with pytest.raises(CharacterisationError):
         characterise.fixture(text, "fx", drop=["okl_core"], ports=["nonet"])
+
+
+# the curves command
+
+def test_curves_print_model_figures(tmp_path, capsys):
+    from okalinksense import model as model_module
+    params = hand_params()
+    params.update({"code": 17, "chain_noise_uv": 150.0})
+    params["comp"]["noise_in_uv"] = 100.0
+    (tmp_path / "p.json").write_text(json.dumps(params))
+    assert model_module.main([str(tmp_path / "p.json")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("# model figures")
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert all(name.startswith("model_") for name in figures)
+    assert float(figures["model_assert_code17_mvppd"]) == pytest.approx(closed_form(17, UP), rel=1e-5)
+    assert float(figures["model_assert_1250mbps_mvppd"]) == pytest.approx(closed_form(17, UP, 0.5), rel=1e-5)
+    assert float(figures["model_noise_at_comparator_uv"]) == pytest.approx(math.hypot(150.0, 100.0), rel=1e-5)
+
+
+def test_curves_without_a_parameter_file_fail(tmp_path):
+    from okalinksense import model as model_module
+    assert model_module.main([str(tmp_path / "none.json")]) == 1
