@@ -218,6 +218,8 @@ class Model:
         """AVGP - AVGN, settled, for a 1010 pattern held at the amplitude."""
         if not amplitude_mvppd >= 0:
             raise ModelError(f"amplitude {amplitude_mvppd!r} mVppd")
+        if not rate_bps > 0:
+            raise ModelError(f"data rate {rate_bps!r} b/s")
         peak = self.input.peak_mv(amplitude_mvppd, rate_bps)
         amplitude = max(amplitude_mvppd, 1e-6)
         x = self.core.mean_mv(peak, rate_bps, amplitude)
