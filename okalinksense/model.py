@@ -285,14 +285,14 @@ class Model:
 
     def chatter_per_s(self):
         """Noise-driven deasserts a second while the input is held just above the assert
-        threshold: Rice's rate for a level one static hysteresis window below, with the noise
-        band-limited by the averager."""
+        threshold: Rice's rate of down-crossings of a level one static hysteresis window below,
+        for noise in the averager's noise bandwidth, 1/(4 tau)."""
         sigma = self.noise_at_comparator_uv() * 1e-3
         if sigma <= 0:
             raise ModelError("no noise figures in the parameters")
         window = self.comp.trip_up_mv - self.comp.trip_dn_mv
-        bandwidth = 1 / (2 * math.pi * self.vtoi.tau_ns * 1e-9)
-        return 2 * bandwidth / math.sqrt(3) * math.exp(-window ** 2 / (2 * sigma ** 2))
+        bandwidth = 1 / (4 * self.vtoi.tau_ns * 1e-9)
+        return bandwidth / math.sqrt(3) * math.exp(-window ** 2 / (2 * sigma ** 2))
 
 
 CURVE_RATES = (100e6, 156.25e6, 250e6, 312.5e6, 500e6, 625e6, 1e9, 1.25e9)

@@ -317,3 +317,15 @@ def test_curves_print_model_figures(tmp_path, capsys):
 def test_curves_without_a_parameter_file_fail(tmp_path):
     from okalinksense import model as model_module
     assert model_module.main([str(tmp_path / "none.json")]) == 1
+
+
+def test_chatter_follows_rice_and_needs_noise_figures():
+    params = hand_params()
+    params["chain_noise_uv"] = 3000.0
+    params["comp"]["noise_in_uv"] = 4000.0
+    model = Model.from_params(params)
+    sigma, window = 5.0, UP - DN
+    expected = 1 / (4 * 50e-9) / math.sqrt(3) * math.exp(-window ** 2 / (2 * sigma ** 2))
+    assert model.chatter_per_s() == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(ModelError):
+        Model.from_params(hand_params()).chatter_per_s()
