@@ -305,7 +305,7 @@ class Characterisation:
     def fx(self, prefix, kind, pd="0"):
         return Fixture(prefix, f"fx_{kind}", self.cells[kind][0], self.code, pd)
 
-    # core and input: operating point, transfer, codes, bandwidth, noise
+    # core and input block
     def core(self):
         c, t = self.fx("c", "core"), self.fx("t", "top")
         deck = [self.deck_head("okl_core and okl_input", "core", "top"), *c.lines(), *t.lines(),
@@ -323,7 +323,7 @@ class Characterisation:
                 "op",
                 f"let q = v({c.probe('outmax')})", "echo m_outmax = $&q",
                 f"let q = v({c.probe('outmin')})", "echo m_outmin = $&q",
-                "* a slow ramp in place of a dc sweep, whose every point needs gmin stepping",
+                "* a slow ramp instead of a dc sweep, because every dc point needs gmin stepping",
                 f"tran 10n {SWEEP_LEAD + SWEEP_SPAN:g} 0 20n",
                 "let dd = v(c_d)",
                 f"let vr = v({c.probe('outmax')}) - v({c.probe('outmin')})",
@@ -404,7 +404,7 @@ class Characterisation:
                  "* comparator inputs about the averagers' level, AVGP - AVGN = y, deasserted",
                  "Vky k_y 0 dc -0.01 ac 1", "Vkc k_c 0 dc 0.35",
                  "Ekp k_avgp k_c k_y 0 0.5", "Ekn k_avgn k_c k_y 0 -0.5",
-                 "* a lone poly resistor into 1 pF: kT/C",
+                 "* a lone poly resistor into 1 pF, for kT/C",
                  "XRN rn_a rn_b 0 sky130_fd_pr__res_high_po W=1 L=101", "Vrn rn_b 0 dc 0 ac 1",
                  "CRN rn_a 0 1p",
                  ".control", "set wr_vecnames", "set wr_singlescale", "option sparse",
@@ -512,7 +512,7 @@ class Characterisation:
                                "trips": [list(t) for t in trips],
                                "noise_in_uv": self.params.pop("comp_noise_in_uv")}
 
-    # rectified mean against rate and amplitude, through the input block
+    # rectification against rate and amplitude
     def rectification(self, rates=RATES, amplitudes=AMPLITUDES):
         t = self.fx("t", "top")
         deck = [self.deck_head("rectification against rate", "top"), *t.lines(),
