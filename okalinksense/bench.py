@@ -321,8 +321,8 @@ def model_figures(bench, env, code):
     ramp = RAMP_SLOW_PER_US * bench.gains["ramp"]
     model_assert = model.assert_mvppd(code, RATE_SLOW, ramp)
     model_deassert = model.deassert_mvppd(code, RATE_SLOW, ramp)
-    info("figures named model_* are the model's; transistor_* are the transistors'; fit_* are "
-         "the fitted block parameters")
+    info("figures with _model_ in the name are the model's, with _transistor_ the transistors'; "
+         "fit_ figures are the fitted block parameters")
     core, vtoi, comp, dac = params["core"], params["vtoi"], params["comp"], params["dac"]
     return [
         ("error_pct", percent_error(model_assert, assert_mv)),
