@@ -2,7 +2,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test pytest layout png signoff pending walltimes crossings wake-seeds ramp-halving powerup trim stability-cells clean
+.PHONY: demo test pytest layout png signoff pending walltimes crossings wake-seeds ramp-halving powerup trim stability-cells model-curves datasheet-plots clean
 
 # the function bench at tt, its SD times
 demo:
@@ -75,6 +75,17 @@ trim:
 stability-cells:
 	$(SIGNOFF) extract signoff/okl_core.toml
 	$(PYTHON) tools/stability_cells.py
+
+# the model's curves at tt (model figures): threshold against code and rate, noise and chatter
+model-curves:
+	@mkdir -p build/model
+	@$(SIGNOFF) sim signoff/okalinksense.toml model --corner tt --samples 0 -j 1 --out build/model/tt \
+	  > build/model/tt.log 2>&1 || { cat build/model/tt.log; exit 1; }
+	$(PYTHON) -m okalinksense.model build/model/tt/spec/model/tt/model_params.json
+
+# the datasheet's plots from the last `make test` (needs matplotlib)
+datasheet-plots: png
+	$(PYTHON) tools/datasheet_plots.py build/signoff/okalinksense
 
 clean:
 	rm -rf build spec
