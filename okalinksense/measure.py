@@ -103,13 +103,18 @@ def delay(t, pd, sd, vdd, after=0.0):
 
 
 def wake_delay(t, pd, sd, vdd):
-    """Seconds from PD falling to SD rising, both at vdd/2. MeasureError if SD was high before PD
-    fell or an edge is missing."""
+    """Seconds from PD falling to SD's last rise, both at vdd/2. MeasureError if SD was high
+    before PD fell, is low at the end, or an edge is missing."""
     t, pd = series(t, pd, "PD")
     t_pd = first_crossing(t, pd, vdd / 2.0, "fall", name="PD")
     if max_between(t, sd, t[0], t_pd, name="SD") >= vdd / 2.0:
         raise MeasureError("SD was high before PD fell (power-down must hold SD low)")
-    return delay(t, pd, sd, vdd)
+    t_first = delay(t, pd, sd, vdd) + t_pd
+    if value_at(t, sd, float(t[-1]), name="SD") < vdd / 2.0:
+        raise MeasureError(f"SD rose at {t_first:.4g} s but is low at the end of the run")
+    # a glitch is no assert: count from the rise that holds
+    rises = crossings(t, sd, vdd / 2.0, "rise", name="SD")
+    return float(rises[rises > t_pd][-1]) - t_pd
 
 
 def step_read(t, sd, vdd, t_signal, t_read):

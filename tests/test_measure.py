@@ -124,6 +124,16 @@ def test_wake_delay_known_answer_and_swapped_edge():
         measure.wake_delay(t, pd, 0.0 * sd, VDD)
 
 
+def test_wake_counts_the_rise_that_holds():
+    t = np.array([0.0, 100e-9, 100.1e-9, 160e-9, 160.1e-9, 170e-9, 170.1e-9, 230e-9, 230.1e-9, 500e-9])
+    pd = np.array([VDD, VDD] + [0.0] * 8)
+    glitch = np.array([0.0, 0.0, 0.0, 0.0, VDD, VDD, 0.0, 0.0, VDD, VDD])
+    assert measure.wake_delay(t, pd, glitch, VDD) == pytest.approx(130e-9, abs=1e-12)
+    falls = np.array([0.0, 0.0, 0.0, 0.0, VDD, VDD, 0.0, 0.0, 0.0, 0.0])
+    with pytest.raises(MeasureError, match="low at the end"):
+        measure.wake_delay(t, pd, falls, VDD)
+
+
 def test_wake_fails_when_sd_high_before_pd_falls():
     t = np.array([0.0, 40e-9, 40.1e-9, 60e-9, 60.1e-9, 100e-9, 100.1e-9, 230e-9, 230.1e-9, 500e-9])
     pd = np.array([VDD] * 6 + [0.0] * 4)
@@ -200,7 +210,7 @@ def test_read_ascii_raw(tmp_path):
     t, sd = data["time"], data["v(sd)"]
     assert measure.first_crossing(t, sd, 0.9, "rise") == pytest.approx(3.00000005e-6)
     assert measure.first_crossing(t, sd, 0.9, "fall") == pytest.approx(7.00000005e-6)
-    assert measure.wake_delay(t, data["v(pd)"], sd, VDD) == pytest.approx(3.00000005e-6 - 0.5e-7)
+    assert measure.delay(t, data["v(pd)"], sd, VDD) == pytest.approx(3.00000005e-6 - 0.5e-7)
 
 
 def write_binary_raw(path, names, columns, flags="real", points=None, cut=0):

@@ -500,6 +500,13 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
   and the planted fault with half the degeneration squares gives 1.36, 1.61 and 1.10 (tt,
   ss_cold, ff_hot).
 
+## Wake bench counted a glitch (okalinksense/measure.py)
+- Seen: CI run D (002ca74) printed wake assert_ns = 162.9 at ss_cold, but its waveform (plotted
+  for the datasheet) shows SD high for about 10 ns at 263 ns and low for the rest of the burst.
+- Cause: the wake delay took SD's first rise after PD fell.
+- Fix: the delay is taken to SD's last rise, and SD must be high at the end of the run, else
+  the measurement fails (tests/test_measure.py has both cases).
+
 ## Methods of the benches and the trim
 These paragraphs hold the reasoning that used to open the benches and modules.
 
