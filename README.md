@@ -10,10 +10,12 @@ min(INP, INN), and max minus min is the rectified amplitude. A degenerated V-to-
 two RC averagers, a hysteresis comparator makes SD, and a bias cell from a 10 uA reference has
 power-down and a 5-bit threshold DAC.
 
-Status: stage 2. The rectifier core is drawn by a script, DRC and LVS clean, and simulated
-extracted in the sign-off configuration; the other blocks are schematics. With
-the extracted core the macro no longer asserts on a 1.25 Gb/s burst, so the function, wake and
-rate rows are open (see "Results" and signoff/pending).
+Status: stage 3. The rectifier core is drawn by a script, DRC and LVS clean, and simulated
+extracted in the sign-off configuration; the other blocks are schematics. A Python model of
+the signal path, fitted from block simulations in each run, predicts the threshold, and a
+production trim command drives the transistors or the model. With the extracted core the macro
+does not assert on a 1.25 Gb/s burst, so the function, wake and rate rows are open (see
+"Results" and signoff/pending). The datasheet is not written yet.
 
 ## Block diagram
 
@@ -111,6 +113,12 @@ in signoff/pending.
     make test    # the test command: pytest, the core layout, signoff run on each
                  # configuration in signoff/, then the pending list and each bench's wall time
     make png     # doc/core_layout.png from the built layout
+    make trim CORNER=tt SEED=3        # production trim on the transistors (MODEL=params.json
+                                      # for the model); python3 -m okalinksense.trim --help
+    make model-curves                 # the model at tt: threshold against code and rate,
+                                      # noise and chatter (model figures)
+    make stability-cells              # the stability bench's probed core copies, regenerated
+    make datasheet-plots              # doc/datasheet_*.png from the last make test (matplotlib)
 
 Runs outside CI, recorded in doc/outside-runs.md: `make crossings` (each block's shortest
 bench at the crossing corners), `make wake-seeds` (no-signal wake window over 20 seeds at
@@ -194,7 +202,11 @@ status in doc/design_review.rst.
 ## Repository
 
 - design/: the circuits. benches/: ngspice decks. okalinksense/: measurements, the trim
-  search and the command benches (`python3 -m okalinksense.bench threshold|threshold_halved|rate|wake|quiet`).
+  search and its command (trim.py, tester.py), the model (model.py) and its block
+  characterisation (characterise.py), and the command benches
+  (`python3 -m okalinksense.bench threshold|threshold_halved|rate|wake|quiet|model`).
+- tools/: bench wall times, the stability bench's probed copies (generated into
+  benches/stability_cells.spice) and the datasheet's plots.
 - tests/: pytest tests of every measurement and of the trim; tests/cases/: inputs written by
   the project.
 - layout/: the core's layout script and the PNG writer.
@@ -204,8 +216,9 @@ status in doc/design_review.rst.
   signoff/runs/outside.toml: the crossing corners and bench modes of the runs outside CI.
   signoff/pending: every item not met or not built yet.
 - tests/faults/: the planted faults, each a patch that signoff applies to a copy: the DAC
-  wired to AVGP instead of AVGN (caught by dc_sign_step at every corner) and the isolated
-  p-wells' taps left unstrapped (caught by LVS).
+  wired to AVGP instead of AVGN (caught by dc_sign_step at every corner), the V-to-I
+  degeneration resistor with half its squares (it moves the model's V-to-I gain; caught by
+  vtoi_gain at every corner) and the isolated p-wells' taps left unstrapped (caught by LVS).
 - doc/design-notes.md: design failures met, with cause and fix, and the offset budget.
   doc/design_review.rst: review cases taken into the design, S1 to S9 and R1 to R5 with their
   tests and status. doc/outside-runs.md: results of the runs outside CI.
