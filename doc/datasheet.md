@@ -1,0 +1,150 @@
+# okalinksense signal detect, SKY130
+
+## Description
+
+okalinksense is a signal-detect (loss-of-signal) macro for the receive lane of a 1.25 Gb/s
+optical link. It taps the limiting amplifier's differential output and asserts SD when the
+amplitude exceeds a trimmed 60 mVppd, with about 3 dB of hysteresis. The input is AC-coupled
+and re-biased to about VDD/4. A near-zero-offset max-min rectifier (PMOS level shifters into
+shunt-feedback NMOS followers) gives the rectified amplitude, a degenerated V-to-I stage feeds
+two RC averagers, and a continuous-time comparator with cross-coupled loads makes SD. A bias
+cell with power-down mirrors the 10 uA reference and holds a binary 5-bit threshold DAC.
+
+The rectifier core is drawn and its extracted netlist is used in every figure below unless a
+figure says otherwise; the other blocks are schematics with estimated wire loads. Figures
+marked "model" come from the Python model fitted to block simulations of the same run.
+
+At 1.25 Gb/s the extracted core rectifies only a few percent of its low-rate output at
+60 mVppd, so the threshold at 1.25 Gb/s is about 14 dB above the 100 Mb/s threshold, and SD
+does not assert on a 200 mVppd burst at 1.25 Gb/s at the typical corner. The rows that
+depend on it are open (see the README and signoff/pending).
+
+## Block diagram
+
+```
+ INP -||-+- INPA -+- okl_core (max, min) - OUTMAX, OUTMIN - okl_vtoi - AVGP, AVGN - okl_comp - SD
+ INN -||-+- INNA -+                                              ^ IDAC
+  okl_input (Cc, Rb, VCM divider)        okl_bias: VBN, VBP, PD switches, 5-bit DAC
+                                           ^ IBIAS   ^ PD   ^ TRIM[4:0]
+```
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | input | limiting amplifier output, 0.9 V common mode, up to 400 mVppd |
+| IBIAS | input | 10 uA reference current into the pin |
+| PD | input | power-down, high active; SD is low in power-down |
+| TRIM4 to TRIM0 | input | threshold code, TRIM4 the MSB; a higher code is a higher threshold |
+| SD | output | signal detect, high active, CMOS, 20 fF load in the benches |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 85 | C |
+| input common mode | | 0.9 | | V |
+| input amplitude | | | 400 | mVppd |
+| input source | | 50 | | ohm, 80 ps edges |
+| IBIAS | | 10 | | uA |
+| data rate (1010 pattern) | 100 Mb/s | | 1.25 Gb/s | |
+
+## Electrical characteristics
+
+All figures are from run E, `.ci/run` on a clean clone of commit 2dfd0df (CI's fixed
+corners and seeds). Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and
+capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Min and max are over the three corners
+unless the conditions say seeds; typ is tt. Source: X is the extracted core with the other
+blocks as schematics, S is a schematic block alone, M is the model fitted in the same run.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| assert threshold, trimmed | 27 C, 1.8 V, 20 mismatch seeds, 100 Mb/s | 56.4 | | 59.6 | mVppd | X |
+| trim code | 20 seeds (nominal part 14) | 2 | | 25 | | X |
+| untrimmed threshold | code 16, 20 seeds, sigma 15.9 mVppd | 38.2 | 59.0 (mean) | 106.6 | mVppd | X |
+| assert threshold, held code | code found at 27 C, 1.8 V on each process | 56.4 | 56.6 | 63.1 | mVppd | X |
+| deassert threshold, held code | | 40.5 | 40.5 | 45.2 | mVppd | X |
+| hysteresis, held code | | 2.46 | 2.90 | 2.90 | dB | X |
+| hysteresis, trimmed | 20 seeds | 2.28 | | 3.91 | dB | X |
+| assert threshold at 1.25 Gb/s | ss_cold, held code | | 296.6 | | mVppd | X |
+| threshold at 1.25 Gb/s over 100 Mb/s | ss_cold | | 14.4 | | dB | X |
+| wake, 200 mVppd at 1.25 Gb/s | from PD falling | no assert | | | | X |
+| supply current, active | tt, larger of no signal and 400 mVppd at 1.25 Gb/s | | 755.9 | | uA | X |
+| supply current, power-down | tt | | 1.31 | | uA | X |
+| threshold DAC unit | IDAC a code | 35.7 | 37.0 | 38.1 | nA | M |
+| threshold DAC step at the averagers | | 0.90 | 1.09 | 1.26 | mV a code | X |
+| IDAC drift, code 16 | against 27 C, 1.8 V on the same process | -0.52 | 0.0 | 0.30 | % | S |
+| IDAC settling after PD | to 2 %, codes 16 and 31 | | 28.7 | 34.4 | ns | S |
+| core offset, OUTMAX - OUTMIN | zero input | 1.14 | 2.24 | 2.98 | mV | X |
+| core dead-zone gain | 30 mV DC | 0.867 | 0.887 | 0.887 | | X |
+| core rectification ratio | 60 mVppd, 1.25 Gb/s over 100 Mb/s | 0.027 | 0.041 | 0.041 | | X |
+| V-to-I gain | d(AVGP - AVGN)/d(OUTMAX - OUTMIN), DC | 0.750 | 0.879 | 0.998 | | S |
+| averager time constant | | 42.2 | 52.3 | 63.5 | ns | M |
+| comparator trips on the threshold ramp | upper, lower | | +0.31, -5.92 | | mV | S (mean of 20 seeds) |
+| comparator trips held still | upper, lower | | -1.96, -3.39 | | mV | M |
+| comparator offset | sigma of the trip centre, 20 seeds | | 1.08 | | mV | S |
+| phase margin, max circuit | tie and one winner | 64.1 | 64.1 | 66.3 | deg | X (lumped) |
+| phase margin, min circuit | tie and one winner | 62.0 | 70.2 | 77.9 | deg | X (lumped) |
+| noise at the comparator input | .noise estimate | 186.9 | 196.5 | 199.9 | uV rms | M |
+| model against transistors, assert | held code | 0.42 | 1.07 | 1.07 | % | M, X |
+
+The core's dead-zone gain, rectification ratio and the 1.25 Gb/s rows miss their aims (see
+the README). "X (lumped)" means schematic copies of the core cells carrying each net's
+extracted capacitance. The held-code rows read the threshold on the bench's slow ramp; held
+still, the comparator's window is about 1.4 mV and the static assert is about 51 mVppd at tt
+(model).
+
+## Plots
+
+Threshold against code (model lines at each corner's supply and temperature, transistor
+points at the held code):
+
+![threshold against code](datasheet_code.png)
+
+Assert threshold against data rate at the held code (model lines, transistor points at
+ss_cold):
+
+![threshold against data rate](datasheet_rate.png)
+
+Assert and deassert at the held code over the corners, and over the trimmed mismatch seeds at
+tt (transistors):
+
+![assert and deassert](datasheet_corners.png)
+
+Wake with a 200 mVppd 1.25 Gb/s burst from the release of PD (transistors, trimmed code):
+
+![wake](datasheet_wake.png)
+
+The plots are generated by tools/datasheet_plots.py (`make datasheet-plots`) from the run
+named under "Electrical characteristics".
+
+## Trim procedure
+
+The code is found at 27 C and 1.8 V on each part and held over supply and temperature. Each
+step pulses PD, checks that SD stays low with no signal after the release, applies 60 mVppd
+1010 at 100 Mb/s and reads SD 500 ns later. The bits are set MSB first, each kept when SD
+asserts, and a bracket check ends the search: SD must assert at the found code and not at the
+next. A result at code 0 or 31, a failed bracket or a missing reading is an error, never a
+code.
+
+    python3 -m okalinksense.trim --corner tt --seed 3
+    python3 -m okalinksense.trim --corner tt --core build/extracted/okl_core.spice
+    python3 -m okalinksense.trim --model build/model/tt/spec/model/tt/model_params.json
+
+The command ends with the code and the assert amplitude measured on a slow ramp at that code.
+Its default netlist uses the core's schematic; give the extracted core for the drawn one.
+
+Note that at a nominal part codes 0 (tt) and 0 and 1 (ff_hot) lie below the no-signal level:
+SD rises after a few microseconds with no input. Only parts whose offset works against the
+assert trim to such codes, and the trim's no-signal check stops on them.
+
+## Layout
+
+The rectifier core (okl_core) is drawn by layout/core.py: two rows of device islands about a
+routing channel, the max and min circuits' halves placed about the cell's centre, isolated
+p-wells for the followers over shared deep n-wells, and every port labelled on metal3. It is
+DRC clean in KLayout and Magic, LVS matched with Netgen, and extracted for capacitance.
+
+![okl_core layout](core_layout.png)
