@@ -15,7 +15,7 @@ extracted in the sign-off configuration; the other blocks are schematics. A Pyth
 the signal path, fitted from block simulations in each run, predicts the threshold, and a
 production trim command drives the transistors or the model. With the extracted core the macro
 does not assert on a 1.25 Gb/s burst, so the function, wake and rate rows are open (see
-"Results" and signoff/pending). The datasheet is not written yet.
+"Results" and signoff/pending). The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -48,58 +48,60 @@ IDAC x RL > 0, rising with the code: a higher code is a higher threshold.
 
 ## Results
 
-Run C is `.ci/run` (which runs `make test`) on a clean clone of commit 5a53446 with an empty
-HOME, with the core in its two-row layout. Each run makes `signoff run` on both
-configurations, each ending SIGNOFF OPEN with every failing item in signoff/pending. Run A
-(commit 7448353, one-row layout) is quoted where this run printed no figure. In signoff/okalinksense.toml the core is the drawn one, extracted (capacitance
-only), and the other blocks are schematics; "extracted core" below means that mix. The
-stability rows use probed schematic copies of the core cells carrying each net's extracted
-capacitance lumped to VSS, and the
-headroom row takes its operating point on the core's schematic cells. No figure comes from a
-model (stage 3).
+Run E is `.ci/run` (which runs `make test`) on a clean clone of commit 2dfd0df with an empty
+HOME. It makes `signoff run` on both configurations, each ending SIGNOFF OPEN with every
+failing item in signoff/pending; its planted faults are all caught. In
+signoff/okalinksense.toml the core is the drawn one, extracted (capacitance only), and the
+other blocks are schematics; "extracted core" below means that mix. The stability rows use
+probed schematic copies of the core cells carrying each net's extracted capacitance lumped to
+VSS, and the headroom row takes its operating point on the core's schematic cells. The model
+row compares the model, fitted in the same run, with the transistors.
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
-| trimmed_threshold | 51-69 mVppd, 20 seeds | sample 18 out of the trim range (trim ended at code 0); run A 56.3-59.9 mVppd, codes 9-28 | tt, 20 seeds | extracted core | unmet, pending |
-| held_code_threshold | 42-78 mVppd | 58.0 tt, 54.9 ss_cold, 64.8 ff_hot | all three | extracted core | met |
-| hysteresis | 1.5-6 dB | 2.82 tt, 2.53 ss_cold, 2.82 ff_hot | all three | extracted core | met |
-| rate_1g25 | -2 to 2 dB | 14.44 dB | ss_cold | extracted core | unmet, pending |
-| wake | at most 300 ns | no assert on the 1.25 Gb/s burst | all three | extracted core | unmet, pending |
-| supply_active | at most 1000 uA | 754.7 uA | tt | extracted core | met |
-| supply_powerdown | at most 2 uA | 1.26 uA | tt | extracted core | met |
+| trimmed_threshold | 51-69 mVppd, 20 seeds | 56.4-59.6 mVppd, codes 2-25 | tt, 20 seeds | extracted core | met |
+| held_code_threshold | 42-78 mVppd | 56.6 tt, 56.4 ss_cold, 63.1 ff_hot | all three | extracted core | met |
+| hysteresis | 1.5-6 dB | 2.90 tt, 2.46 ss_cold, 2.90 ff_hot | all three | extracted core | met |
+| rate_1g25 | -2 to 2 dB | 14.42 dB (296.6 against 56.4 mVppd) | ss_cold | extracted core | unmet, pending |
+| wake | at most 300 ns | no assert that holds on the 1.25 Gb/s burst | all three | extracted core | unmet, pending |
+| supply_active | at most 1000 uA | 755.9 uA | tt | extracted core | met |
+| supply_powerdown | at most 2 uA | 1.31 uA | tt | extracted core | met |
 | function_typical, function | at most 1000 ns | no assert on the 200 mVppd 1.25 Gb/s burst | all three | extracted core | unmet, pending |
-| stability_max | at least 45 deg | 64.0-66.3 deg | all three | schematic copies, extracted loads | met |
-| stability_min | at least 45 deg | 59.4-77.0 deg | all three | schematic copies, extracted loads | met |
-| model_agreement | at most 10 % | no model yet | - | - | not built, pending |
+| stability_max | at least 45 deg | 64.1-66.3 deg | all three | schematic copies, extracted loads | met |
+| stability_min | at least 45 deg | 62.0-77.9 deg | all three | schematic copies, extracted loads | met |
+| model_agreement | at most 10 % | 1.07 tt, 0.42 ss_cold, 0.68 ff_hot | all three | model against extracted core | met |
 | headroom (project) | at least 50 mV | -38.2 tt, -25.0 ss_cold, -458.1 ff_hot | all three | schematic core | unmet, pending |
-| dc_sign_code0 (project) | above 0 mV | 0.28 mV at ff_hot (worst), up to 2.08 | all three | extracted core | met |
-| dc_sign_step, dc_sign_step_high (project) | above 0 mV | 0.84-1.07 mV a code | all three | extracted core | met |
-| dac_drift (project) | within 3 % | -0.54 to +0.63 % | all three | schematic | met |
-| dac_settle (project) | at most 50 ns | 23.6-31.4 ns | all three | schematic | met |
+| dc_sign_code0 (project) | above 0 mV | 1.31 tt, 2.65 ss_cold, 0.49 ff_hot | all three | extracted core | met |
+| dc_sign_step, dc_sign_step_high (project) | above 0 mV | 0.90-1.26 mV a code | all three | extracted core | met |
+| dac_drift (project) | within 3 % | -0.52 to +0.30 % | all three | schematic | met |
+| dac_settle (project) | at most 50 ns | 28.7-34.4 ns | all three | schematic | met |
+| vtoi_gain (project) | 0.7-1.05 | 0.879 tt, 0.998 ss_cold, 0.750 ff_hot | all three | schematic | met |
 | rect_ratio_60 (project) | at least 0.81 | 0.041 tt, 0.027 ss_cold, 0.031 ff_hot | all three | extracted core | unmet, pending |
 | handover (project) | at most 75 ps | not measured: OUTMAX not settled 1.9 ns after the swap | all three | extracted core | unmet, pending |
 | dead_zone_k (project) | at least 0.9 | 0.887 tt, 0.873 ss_cold, 0.867 ff_hot | all three | extracted core | unmet, pending |
-| hysteresis_band (project) | 2.4-3.6 dB | 2.53-2.82 dB | all three | extracted core | met |
-| hysteresis_seeds (project) | 2-4.5 dB, 20 seeds | no value for sample 18 (not trimmed); run A 2.27-4.02 dB | tt, 20 seeds | extracted core | unmet, pending |
+| hysteresis_band (project) | 2.4-3.6 dB | 2.46-2.90 dB | all three | extracted core | met |
+| hysteresis_seeds (project) | 2-4.5 dB, 20 seeds | 2.28-3.91 dB | tt, 20 seeds | extracted core | met |
 | comp_offset (project) | sigma at most 1.16 mV | 1.08 mV over 20 seeds | tt | schematic | met |
 | okl_core: dead_zone_k | at least 0.9 | 0.856-0.886 | all three | extracted core alone | unmet, pending |
 
-The untrimmed threshold (code 16) over the 20 seeds ran from 37.8 to 76.3 mVppd, mean 59.5
-and sigma 10.3 mVppd in run A; run C printed no spread, because sample 18 stops the threshold
-bench. The okl_core configuration passes DRC (KLayout and Magic), LVS and extraction, and its
-planted layout fault is caught by LVS; the planted circuit fault is caught by dc_sign_step at
-every corner (run C).
+The untrimmed threshold (code 16) over the 20 seeds runs from 38.2 to 106.6 mVppd, mean 59.0
+and sigma 15.9 mVppd, against the 8 mVppd aim. The okl_core configuration passes DRC (KLayout
+and Magic), LVS and extraction, and its planted layout fault is caught by LVS. The planted
+circuit faults are caught at every corner, the DAC on the wrong averager by dc_sign_step and
+the V-to-I resistor with half its squares by vtoi_gain.
 
-Stretch rows (printed, gate nothing): held_code_threshold_stretch 54.9 mVppd at ss_cold (54-66),
-met; wake_stretch not measured.
+Stretch rows (printed, gate nothing): held_code_threshold_stretch 56.4 mVppd at ss_cold to
+63.1 at ff_hot (54-66), met; wake_stretch not measured.
 
-Core bench (run C, extracted core): core_offset_mv 2.24 tt, 1.14 ss_cold, 2.98 ff_hot;
-core_bw_max_ghz 0.40 / 0.41 / 0.35; core_bw_min_ghz 0.57 / 0.77 / 0.30; rect_ratio_200 0.120 /
-0.118 / 0.086. On the schematic core with its estimated wire loads the same bench gave
+Core bench (run E, extracted core): core_offset_mv 2.24 tt, 1.14 ss_cold, 2.98 ff_hot;
+rect_ratio_60 0.041 / 0.027 / 0.031. The model fitted in run E puts the core's
+rectification at 60 mVppd at 0.79 of its DC value at 100 Mb/s and 0.030 at 1.25 Gb/s (tt),
+so the threshold at 1.25 Gb/s is about 298 mVppd (model) against 297 on the transistors at
+ss_cold. On the schematic core with its estimated wire loads the core bench gave
 rect_ratio_200 0.290 and rect_ratio_60 0.121 at tt, and the function bench asserted at every
-corner (response_ns 688 tt, 765 ss_cold, 755 ff_hot; `signoff sim` runs of the working tree,
-doc/design-notes.md). The gap is the drawn core's wiring and well capacitance at its
-high-impedance nodes; the sizing variants tried so far are in the design notes.
+corner (earlier working-tree runs, doc/design-notes.md). The gap is the drawn core's wiring
+and well capacitance at its high-impedance nodes; the sizing variants tried so far are in the
+design notes.
 
 ## Tools and commands
 
@@ -133,14 +135,14 @@ One block a file in design/, hand-written SPICE with the reason for each size be
 device. The top `okalinksense` (design/okalinksense.spice) wires the leaves and is included
 by the benches; the configuration lists the leaf cells.
 
-| subcircuit (file) | ports | current at tt (supply bench, run A) |
+| subcircuit (file) | ports | current at tt (supply bench, run E) |
 |---|---|---|
-| `okalinksense` (okalinksense.spice) | VDD VSS INP INN IBIAS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SD | 728 uA idle, 754 uA with signal, 1.26 uA in power-down |
+| `okalinksense` (okalinksense.spice) | VDD VSS INP INN IBIAS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SD | 730 uA idle, 756 uA with signal, 1.31 uA in power-down |
 | `okl_input` (input.spice) | VDD VSS INP INN INPA INNA | 0.83 uA (divider) |
 | `okl_core` (core.spice; `okl_max` in max.spice, `okl_min` in min.spice) | VDD VSS INPA INNA VBN VBP OUTMAX OUTMIN | 582 uA idle, 609 uA with signal |
 | `okl_vtoi` (vtoi.spice) | VDD VSS VBP PD OUTMAX OUTMIN AVGP AVGN | 20 uA |
 | `okl_comp` (comparator.spice) | VDD VSS VBN VBP PD AVGP AVGN SD | 37 uA idle, 36 uA with signal |
-| `okl_bias` (bias.spice) | VDD VSS IBIAS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN VBP IDAC | 88 uA |
+| `okl_bias` (bias.spice) | VDD VSS IBIAS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN VBP IDAC | 89 uA |
 
 Port deviation from the plan's list: `okl_vtoi` has PD (its averagers' power-down state
 needs it) and no VBN or IDAC port; the bias cell's IDAC output lands on the AVGN net in the
@@ -148,7 +150,7 @@ top, which is the summing node. `okl_comp` keeps VBN for the block interface but
 it.
 
 Power-down (PD high): VBP at VDD and VBN at VSS, so every mirrored current stops, except the
-DAC's gate line, which stays biased from an always-on 0.43 uA sink so that IDAC is back
+DAC's gate line, which stays biased from an always-on 0.48 uA sink so that IDAC is back
 within 2 % about 30 ns after the release. The re-bias divider stays on. Both averager nodes
 are held at VSS. After the release a timer fed from VBP lets the averagers go once the bias
 and the core have settled, and kick capacitors lift both nodes to about their operating level
@@ -187,16 +189,16 @@ status in doc/design_review.rst.
 
 | DR | finding, in short | test or run that covers it | status |
 |---|---|---|---|
-| DR1 | sign between V-to-I and comparator | `dcsign` bench: V(AVGN) - V(AVGP) at zero input at codes 0, 16, 31 and its step; project rows `dc_sign_code0`, `dc_sign_step`, `dc_sign_step_high` | met at every corner (run A) |
-| DR2 | stack headroom at low supply and cold | `headroom` bench (project row `headroom`, at least 50 mV) | unmet at every corner in core devices (run A), pending |
-| DR3 | power-down state, false SD on wake | `function` bench's no-signal window (100-600 ns; no figure if SD rises); second review case 1 (doc/design_review.rst) | no SD in the window at every corner (run A); met over 20 seeds at their trimmed codes (make wake-seeds, doc/outside-runs.md) |
-| DR4 | DAC step and range against mismatch | `threshold` prints code and untrimmed_mvppd per corner and seed | printed (run A): tt code 14, untrimmed 63.2 mVppd; 20 of 20 seeds trimmed, codes 9-28. Run C (two-row layout): sample 18 out of the range, pending |
+| DR1 | sign between V-to-I and comparator | `dcsign` bench: V(AVGN) - V(AVGP) at zero input at codes 0, 16, 31 and its step; project rows `dc_sign_code0`, `dc_sign_step`, `dc_sign_step_high` | met at every corner (run E) |
+| DR2 | stack headroom at low supply and cold | `headroom` bench (project row `headroom`, at least 50 mV) | unmet at every corner in core devices (run E), pending |
+| DR3 | power-down state, false SD on wake | `function` bench's no-signal window (100-600 ns; no figure if SD rises); second review case 1 (doc/design_review.rst) | no SD in the window at every corner (run E, at most 0.11 mV); met over 20 seeds at their trimmed codes (make wake-seeds, doc/outside-runs.md); codes 0 and 1 lie below a nominal part's no-signal level (pending, dac_code0) |
+| DR4 | DAC step and range against mismatch | `threshold` prints code and untrimmed_mvppd per corner and seed | printed (run E): tt code 14, untrimmed 62.5 mVppd; 20 of 20 seeds trimmed, codes 2-25 (the comparator's built-in offset and a 13 % larger step, design notes) |
 | DR5 | trim with hysteresis and memory | tests/test_trim.py (synthetic comparator: exact landing, swapped polarity, missing result, end of range, no reset lands wrong); one mismatch draw: tests/test_ngspice.py | tests pass (make test) |
-| DR6 | held-level stop and the coupling corner | `function` bench's held-level stop (deassert_held_ns) | not measured with the extracted core, which gives no assert (run A; pending under function) |
+| DR6 | held-level stop and the coupling corner | `function` bench's held-level stop (deassert_held_ns) | not measured with the extracted core, which gives no assert (run E; pending under function) |
 | DR7 | power-up settling of VCM | `powerup` bench (`make powerup`, outside CI) | run (doc/outside-runs.md): SD quiet through the ramp, no assert after the release with the extracted core, pending |
-| DR8 | rate budget, hand-over | `core` bench: core_bw_max_ghz, core_bw_min_ghz, handover_ps, rect_ratio_200, rect_ratio_60; `rate` bench | project rows on the core bench (run A); unmet with the extracted core, pending with rate_1g25 |
-| DR9 | loser recovery and current split | `supply` bench prints each block's share; loser clamps in okl_max and okl_min | run (run A): input 0.83, core 582, V-to-I 20, comparator 37, bias 88 uA idle at tt; loser clamps in place |
-| DR10 | held-code drift margin | `threshold` at every corner | held_code_threshold met at every corner with the extracted core (run A) |
+| DR8 | rate budget, hand-over | `core` bench: core_bw_max_ghz, core_bw_min_ghz, handover_ps, rect_ratio_200, rect_ratio_60; `rate` bench | project rows on the core bench (run E); unmet with the extracted core, pending with rate_1g25 |
+| DR9 | loser recovery and current split | `supply` bench prints each block's share; loser clamps in okl_max and okl_min | run (run E): input 0.83, core 582, V-to-I 20, comparator 37, bias 89 uA idle at tt; loser clamps in place |
+| DR10 | held-code drift margin | `threshold` at every corner | held_code_threshold met at every corner with the extracted core (run E) |
 | DR11 | CI time | `make test` prints each bench's wall time (tools/walltimes.py) | printed by make test |
 
 ## Repository
