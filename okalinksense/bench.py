@@ -15,7 +15,7 @@ from .ngspice import Session, SimulationError
 
 TOP = "design/okalinksense.spice"
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
-TARGET_MVPPD = 60.0                     # trim target (architecture plan, section Trim)
+TARGET_MVPPD = 60.0                     # trim target
 RATE_SLOW, RATE_FAST = 100e6, 1.25e9    # bit rates, 1010 pattern
 T_PD_FALL = 100e-9                      # PD source starts falling (every program)
 T_QUIET = 300e-9                        # input signal starts; SD must stay low before
@@ -37,7 +37,7 @@ class BenchError(Exception):
     """The bench cannot make its figures."""
 
 
-# -- environment and deck ---------------------------------------------------------------
+# environment and deck
 
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
@@ -178,7 +178,7 @@ def deck_text(title, header_path, netlist_path, top_path, programs):
     return "\n".join(line for line in lines if line != "") + "\n"
 
 
-# -- the simulation ------------------------------------------------------------------------
+# the simulation
 
 class Bench:
     def __init__(self, name, env):
@@ -231,7 +231,7 @@ class Bench:
                                  f"operating point {self.draw:.9f} V, then {first:.9f} V ({raw})")
         return data
 
-    # -- trim ---------------------------------------------------------------------------
+    # trim
     def trim_step(self, code):
         data = self.run(code, TRIM_READ, f"trim_code{code:02d}")
         return measure.step_read(data["time"], data["v(sd)"], self.state[0], T_QUIET, TRIM_READ)
@@ -243,7 +243,7 @@ class Bench:
              ", ".join(f"code {c} SD {int(a)}" for c, a in log) + f" -> code {code}")
         return code
 
-    # -- thresholds ---------------------------------------------------------------------
+    # thresholds
     def threshold(self, code, program, vdd, temp, rising_only, label):
         """(assert, deassert) mVppd from a ramp, re-centred when a crossing misses its
         slow window (at most three runs)."""

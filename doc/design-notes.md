@@ -507,6 +507,23 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
 - Fix: the delay is taken to SD's last rise, and SD must be high at the end of the run, else
   the measurement fails (tests/test_measure.py has both cases).
 
+## Model characterisation (okalinksense/characterise.py, model.py)
+- Slow DC sweeps. Seen: a 161-point DC sweep of the extracted core took 310 s, each point
+  needing gmin stepping. Fix: a 16 us transient ramp of the input stands in for the sweep
+  (12 s).
+- Floating nets in the cut circuits. Seen: singular matrix, and the operating point fell back
+  to a transient one. Cause: the top's wire loads stayed on nets of the dropped cells. Fix:
+  loads on nets that no kept cell touches are dropped with the cell.
+- Ringing IDAC reading. Seen: the ammeter current alternated by 800 nA about 131 nA. Cause:
+  trapezoidal integration. Fix: gear for that transient, as in the dac bench.
+- Model trim two codes high. Seen: with static trips, the largest code asserting on a held
+  60 mVppd was 19 at tt against the transistor trim's 17. Cause: the trim reads SD 500 ns
+  after the step, and the comparator is slow at small overdrive. Fix: sd_asserts integrates a
+  saddle-node comparator, dx/dt = beta (Vd - trip) + x^2, whose rate comes from the fitted
+  ramp delay; it gives 17.
+- Run E (2dfd0df): the model's assert at the held code is within 1.07 % (tt), 0.42 %
+  (ss_cold) and 0.68 % (ff_hot) of the transistors', and its deassert within 2.1 %.
+
 ## Methods of the benches and the trim
 These paragraphs hold the reasoning that used to open the benches and modules.
 
