@@ -176,9 +176,19 @@ them and are from schematics unless a note says the core was extracted.
 - Seen: headroom bench, ff_hot: min cell M4b's VDS - Vdsat from +12.0 mV (before the
   max-cell cascode and the min cell's M5 at W=21.8) to -16.2 mV after it (whole sign-off
   run, commit 358923f; schematic). tt 150.0 mV and ss_cold 40.3 mV (V-to-I tail).
-- Cause: not analysed yet. The min cell's M5 now carries about 61 uA instead of about
-  45 uA at tt, so the tie current through M4 rose; that is the first suspect.
-- Fix: open (stage 2, with the corners); listed in signoff/pending under headroom.
+- Cause (run E, headroom bench on the core's schematic cells, 100 mV winner): the worst
+  devices are the winning min cell's pull-down M4b (-38 mV tt, -458 mV ff_hot) and, at
+  ff_hot, its D3 current source MPb (-65 mV). OUTMIN sits one follower VGS below the shifted
+  input, near 0.15 to 0.24 V with the input re-biased near VDD/4, so M4b (W=2 L=0.5, kept
+  small for a short hand-over) works with a VDS of about 0.2 V. To sink its share it needs a
+  large overdrive, so it is in triode, and D3 rises until MPb loses saturation too. The
+  triode pull-down lowers the winning cell's loop gain, which is one reason for the dead-zone
+  gain of 0.87 at ff_hot.
+- Attempts recorded under 'Extracted core slower than its schematic': min M4 W=4 (G1) and
+  W=8 (G5) lower its overdrive, but they load D3 and dropped k to 0.86 and 0.78. A higher
+  input common mode would lift OUTMIN, but the shifter then loses its headroom at 1.62 V and
+  -40 C (the reason for the re-bias).
+- Open: listed in signoff/pending under headroom.
 
 ## Six of 20 mismatch seeds outside the trim range (threshold bench, open)
 - Seen: 20-seed threshold run at tt (commit 358923f; schematic): 14 seeds trim to
