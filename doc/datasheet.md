@@ -16,7 +16,7 @@ marked "model" come from the Python model fitted to block simulations of the sam
 
 At 1.25 Gb/s the extracted core rectifies only a few percent of its low-rate output at
 60 mVppd, so the threshold at 1.25 Gb/s is about 14 dB above the 100 Mb/s threshold, and SD
-does not assert on a 200 mVppd burst at 1.25 Gb/s at the typical corner. The rows that
+does not assert on a 200 mVppd burst at 1.25 Gb/s at any corner. The rows that
 depend on it are open (see the README and signoff/pending).
 
 ## Block diagram
