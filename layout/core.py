@@ -9,6 +9,10 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from okalinksense.netlist import read_subckts  # noqa: E402
+
 NETLIST = ROOT / "design/core.spice"
 TOP = "okl_core"
 WORK = ROOT / "build/layout"
@@ -36,37 +40,6 @@ TRACK_PITCH, TRACK_W = 1.6, 0.4
 
 def um(x):
     return int(round(x * UM))
-
-
-# netlist
-
-def read_lines(path):
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.lower().startswith(".include"):
-            lines += read_lines(ROOT / line.split()[1].strip("'\""))
-        else:
-            lines.append(line)
-    return lines
-
-
-def read_subckts(path):
-    subckts, current = {}, None
-    for line in read_lines(path):
-        words = line.split()
-        key = words[0].lower()
-        if key == ".subckt":
-            current = subckts[words[1]] = {"ports": words[2:], "cards": []}
-        elif key == ".ends":
-            current = None
-        elif current is not None:
-            current["cards"].append(words)
-    return subckts
 
 
 def flatten(subckts, name, nets, prefix, devices):

@@ -8,6 +8,10 @@ from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from okalinksense.netlist import read_subckts  # noqa: E402
+
 CELLS = {"okl_max": ROOT / "design/max.spice", "okl_min": ROOT / "design/min.spice"}
 INSTANCE = {"okl_max": ("xmax", "OUTMAX"), "okl_min": ("xmin", "OUTMIN")}
 EXTRACTED = ROOT / "build/extracted/okl_core.spice"
@@ -24,21 +28,13 @@ class CellError(Exception):
 
 
 def subckt(path, name):
-    """Device lines and port list of one subcircuit, comments dropped."""
+    """Port list and device cards of one subcircuit, each card as one line."""
     if not path.is_file():
         raise CellError(f"no file {path}")
-    ports, devices, inside = None, [], False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and words[1] == name:
-            ports, inside = words[2:], True
-        elif words[0].lower() == ".ends" and inside:
-            return ports, devices
-        elif inside:
-            devices.append(line.strip())
-    raise CellError(f"no complete subcircuit {name} in {path}")
+    cell = read_subckts(path).get(name)
+    if cell is None:
+        raise CellError(f"no subcircuit {name} in {path}")
+    return cell["ports"], [" ".join(words) for words in cell["cards"]]
 
 
 def probed(name, devices):

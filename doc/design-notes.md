@@ -467,18 +467,18 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
   the sign row left 3 mV of unused margin there.
 - First fix: the comparator's AVGN-side input device 5 % wider (W=840, nf=84), a built-in
   offset of -2.7 mV: trip points +0.31 and -5.92 mV, window 6.23 mV (comp bench, tt, mean of
-  20 samples). A 7.5 % trial moved samples 18 and 7 by four codes (to 4 and 30). With 5 %,
+  20 samples, working tree at 002ca74; the same in CI run E). A 7.5 % trial moved samples 18 and 7 by four codes (to 4 and 30). With 5 %,
   CI's 20 seeds trimmed at codes 3 to 29 (threshold bench, tt, and CI run D on 002ca74), but
   the 20 seeds of `make wake-seeds` then put one seed beyond code 31 (56.7 mVppd at code 31).
-- Cause: the untrimmed threshold has a sigma of 16.4 mVppd (run D's seeds, twice the 8 mVppd
-  aim), about 6 codes, so the 32 codes cover only about 2.6 sigma each side.
+- Cause: the untrimmed threshold has a sigma of 16.4 mVppd (run D's seeds, threshold bench in
+  the working tree at 002ca74, twice the 8 mVppd aim), about 6 codes, so the 32 codes cover only about 2.6 sigma each side.
 - Fix: the DAC reference fingers (XMNK, and the awake-only XMNA at the same density) W=0.575
   instead of 0.5, which raises every unit by 13 % (IDAC at code 16 703 nA against 622 nA, dac
-  bench, tt) and the step to about 2.3-2.6 mVppd. Threshold bench at tt: the 20 seeds of CI
+  bench, tt) and the step to about 2.3-2.6 mVppd. CI run E (2dfd0df, extracted core): the 20 seeds of CI
   trim at codes 2 to 25 (nominal 14), 56.4 to 59.6 mVppd, hysteresis 2.28 to 3.91 dB; the 20
-  seeds of `make wake-seeds` trim at codes 5 to 27. Held code: 56.6 tt, 56.4 ss_cold, 63.1
+  seeds of `make wake-seeds` (working tree) trim at codes 5 to 27. Held code (run E): 56.6 tt, 56.4 ss_cold, 63.1
   ff_hot mVppd, hysteresis 2.90, 2.46 and 2.90 dB. The larger base also lifts the code-0 sign
-  to +0.49 mV at ff_hot (dcsign bench). Sample 18 keeps exactly two codes below it, so the
+  to +0.49 mV at ff_hot (dcsign bench, run E). Sample 18 keeps exactly two codes below it, so the
   spread still decides the range; the core's offset is the largest share (offset budget).
 
 ## Lowest codes below the no-signal level (okl_comp, okl_bias, open)
@@ -501,7 +501,7 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
   spread, would free the lowest codes again (signoff/pending, dac_code0).
 
 ## V-to-I gain over the corners (okl_vtoi)
-- Seen: vtoi bench (DC, code 16): 0.879 tt, 0.998 ss_cold, 0.750 ff_hot. RL and Rs are the
+- Seen: vtoi bench (DC, code 16, schematic blocks, CI run E): 0.879 tt, 0.998 ss_cold, 0.750 ff_hot. RL and Rs are the
   same resistor, so the spread comes from the pair's 2/gm beside Rs (weak inversion, so it
   follows absolute temperature) and the averager switches, not from the resistor corners.
 - Effect: it moves the held-code threshold with temperature (56.4 mVppd at ss_cold against
@@ -578,7 +578,7 @@ when the committed copies differ from design/max.spice and design/min.spice. Of 
 read from the extraction). With every internal net lumped (the hand-typed deck had left out
 the current-source and reference nodes), the phase margins are 64.1, 66.3 and 66.1 deg for
 the max circuit and 70.2, 62.0 and 77.9 deg for the min circuit at tt, ss_cold and ff_hot
-(stability bench, working tree).
+(stability bench on the generated copies, CI run E).
 
 ### Core bench
 The inputs sit at VDD/4 through 50 ohm, the source impedance that okl_input presents at speed,
