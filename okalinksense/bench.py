@@ -1,4 +1,4 @@
-"""Command benches threshold, threshold_halved, rate, wake, quiet and model."""
+"""Command benches threshold, threshold_halved, rate, wake, quiet, release and model."""
 
 import math
 import os
@@ -29,8 +29,12 @@ WAKE_MVPPD, WAKE_SPAN = 200.0, 1000e-9  # burst from PD falling, simulated 1 us
 OFF = 1.0                               # s: program delay that keeps it off
 DRAW_TOL = 1e-5                         # V: operating-point noise; a new draw moves mV
 QUIET_SPAN = 1000e-9                    # no-signal window after PD falls (quiet bench)
-BENCHES = ("threshold", "threshold_halved", "rate", "wake", "quiet", "model")
-SAVED = ["v(sd)", "v(pd)", "v(ibias)", "v(xdut.avgp)", "v(xdut.avgn)"]
+# release bench: after the first release, bursts that assert SD, each ended by PD held high
+RELEASE_SPAN = 1000e-9                  # no signal after each release
+RELEASE_BURST = 1000e-9                 # 200 mVppd 1010 at 100 Mb/s
+RELEASE_HOLDS = (0.5e-6, 2e-6, 10e-6)   # PD high after each burst
+BENCHES = ("threshold", "threshold_halved", "rate", "wake", "quiet", "release", "model")
+SAVED = ["v(sd)", "v(pd)", "v(ibias)", "v(xdut.avgp)", "v(xdut.avgn)", "v(xdut.xvtoi.hold)"]
 
 
 class BenchError(Exception):
@@ -105,9 +109,9 @@ def ramp_envelope(rising_only, slow=RAMP_SLOW_PER_US):
 class Program:
     """One input waveform: INP's deviation from the common mode (INN's is its negative)."""
 
-    def __init__(self, name, times, dev, envelope, stop, gain=None):
+    def __init__(self, name, times, dev, envelope, stop, gain=None, pd=None):
         self.name, self.times, self.dev, self.envelope = name, times, dev, envelope
-        self.stop, self.gain = stop, gain
+        self.stop, self.gain, self.pd = stop, gain, pd
 
     def lines(self, node_in_p, node_out_p, node_in_n, node_out_n):
         out = []
@@ -120,6 +124,22 @@ class Program:
             body = "\n+ ".join(" ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4))
             out.append(f"V{self.name}{pin} {b} {a} PWL({body}) td={{d_{self.name}}}")
         return out
+
+
+def release_schedule():
+    """The release bench's bursts (an Envelope whose slow windows are the bursts), the PD changes
+    that the cycles add to the common PD source (high after each burst), and the run's end."""
+    points, bursts, pd = [(0.0, 0.0)], [], []
+    t = T_PD_FALL + RELEASE_SPAN
+    for hold in RELEASE_HOLDS:
+        end = t + RELEASE_BURST
+        # the amplitude steps between bits, so every bit of the burst is whole
+        points += [(t - 1e-9, 0.0), (t - 0.5e-9, WAKE_MVPPD), (end - 0.5e-9, WAKE_MVPPD), (end, 0.0)]
+        bursts.append((t, end))
+        pd += [(end, 1.0), (end + hold, 0.0)]
+        t = end + hold + RELEASE_SPAN
+    # past the last span by more than the PD edge
+    return stimulus.Envelope(points, bursts), pd, t + 20e-9
 
 
 def programs_for(name):
@@ -137,6 +157,13 @@ def programs_for(name):
         env = ramp_envelope(rising_only=True)
         t, p, _ = stimulus.pattern(RATE_FAST, T_QUIET, env.end, env, vcm=0.0)
         progs.append(Program("fast", t, p, env, env.end, gain=True))
+    if name == "release":
+        env, pd, stop = release_schedule()
+        t, p, _ = stimulus.pattern(RATE_SLOW, env.slow[0][0], env.slow[-1][1], env, vcm=0.0)
+        progs.append(Program("cycles", t, p, env, stop, pd=pd))
+        env = ramp_envelope(rising_only=True)
+        t, p, _ = stimulus.pattern(RATE_SLOW, T_QUIET, env.end, env, vcm=0.0)
+        progs.append(Program("ramp", t, p, env, env.end, gain=True))
     if name == "wake":
         t_burst = T_PD_FALL
         env = stimulus.constant(t_burst, WAKE_MVPPD, t_burst + WAKE_SPAN)
@@ -148,6 +175,7 @@ def programs_for(name):
 def deck_text(title, header_path, netlist_path, top_path, programs):
     pd_t, pd_v = stimulus.levels(1.0, [(T_PD_FALL, 0.0)])
     pd_pwl = " ".join(f"{t:.12g} {{{v:g}*vdd}}" for t, v in zip(pd_t, pd_v))
+    pd_extra = [p for p in programs if p.pd]
     lines = [
         f"* {title}",
         f".include {header_path}",
@@ -159,7 +187,15 @@ def deck_text(title, header_path, netlist_path, top_path, programs):
         "Vvdd vdd 0 {vdd}",
         "Ibias vdd ibias 10u",
         "* PD through 1 kohm, 100 ps edges: high (power-down) until T_PD_FALL, then low.",
-        f"Vpd pd_s 0 PWL({pd_pwl})",
+    ]
+    # a program's own PD pulses in series, from 0 V while the program waits
+    chain = [f"pd_{k}" for k in range(len(pd_extra))] + ["pd_s"]
+    lines.append(f"Vpd {chain[0]} 0 PWL({pd_pwl})")
+    for k, prog in enumerate(pd_extra):
+        t, v = stimulus.levels(0.0, prog.pd)
+        pwl = " ".join(f"{a:.12g} {{{b:g}*vdd}}" for a, b in zip(t, v))
+        lines.append(f"Vpd_{prog.name} {chain[k + 1]} {chain[k]} PWL({pwl}) td={{d_{prog.name}}}")
+    lines += [
         "Rpd pd_s pd 1k",
         "* TRIM4..TRIM0 through 1 kohm; DC levels, static within a run (set by alter).",
     ]
@@ -222,6 +258,7 @@ class Bench:
         raw = f"{self.runs:02d}_{label}.raw"
         data = self.session.tran(stop, SAVED, raw, step=1e-10, max_step=1e-9)
         self.session.command("destroy all")
+        self.data = data
         first = data["v(ibias)"][0]
         if self.state == (TRIM_VDD, TRIM_TEMP):
             if self.draw is None:
@@ -295,6 +332,38 @@ class Bench:
         sd_max = measure.max_between(t, data["v(sd)"], T_PD_FALL, T_PD_FALL + QUIET_SPAN, name="SD")
         margin = data["v(xdut.avgn)"][-1] - data["v(xdut.avgp)"][-1]
         return sd_max, margin
+
+    def release(self, code, vdd, temp):
+        """Every PD release of the cycles program (the first from power-down at the operating
+        point, then one after each burst), each followed by no signal."""
+        self.condition("cycles", vdd, temp)
+        prog = self.programs["cycles"]
+        data = self.run(code, prog.stop, "release")
+        t, sd = data["time"], data["v(sd)"]
+        for k, (_, end) in enumerate(prog.envelope.slow):
+            if measure.value_at(t, sd, end - 1e-9, name="SD") < vdd / 2:
+                raise BenchError(f"burst {k + 1} ({WAKE_MVPPD:g} mVppd at 100 Mb/s) did not assert SD "
+                                 f"(code {code})")
+        margin = data["v(xdut.avgn)"] - data["v(xdut.avgp)"]
+        found = measure.releases(t, data["v(pd)"], data["v(xdut.xvtoi.hold)"], sd, margin, vdd, RELEASE_SPAN)
+        if len(found) != 1 + len(RELEASE_HOLDS):
+            raise BenchError(f"{len(found)} PD releases in the cycles run; "
+                             f"{1 + len(RELEASE_HOLDS)} were expected")
+        for r, hold in zip(found, (None,) + RELEASE_HOLDS):
+            after = "power-down from the operating point" if hold is None else \
+                f"a burst and {hold * 1e6:g} us of power-down"
+            info(f"release at {r['release'] * 1e6:.2f} us after {after}: averagers let go "
+                 f"{(r['open'] - r['release']) * 1e9:.1f} ns later, least V(AVGN) - V(AVGP) "
+                 f"{r['least'] * 1e3:.2f} mV, {r['settled'] * 1e3:.2f} mV at "
+                 f"{RELEASE_SPAN * 1e9:.0f} ns, SD at most {r['sd_max']:.3f} V")
+        return found
+
+    def upper_trip(self, code, vdd, temp):
+        """V(AVGN) - V(AVGP) when SD rises on the slow rising ramp."""
+        self.threshold(code, "ramp", vdd, temp, True, "trip")
+        t = self.data["time"]
+        t_up = measure.first_crossing(t, self.data["v(sd)"], vdd / 2, "rise", after=T_QUIET, name="SD")
+        return measure.value_at(t, self.data["v(xdut.avgn)"] - self.data["v(xdut.avgp)"], t_up)
 
     def check_draw(self):
         """Back at 27 C, 1.8 V: the operating point must be that of the first trim step."""
@@ -403,6 +472,16 @@ def main(argv=None):
                                  f"(code {code})")
             bench.check_draw()
             out = [("code", code), ("sd_quiet_max_v", sd_max), ("quiet_margin_mv", margin * 1e3)]
+        elif name == "release":
+            found = bench.release(code, vdd, temp)
+            trip = bench.upper_trip(code, vdd, temp)
+            bench.check_draw()
+            least = min(r["least"] for r in found)
+            out = [("code", code), ("release_sd_max_v", max(r["sd_max"] for r in found)),
+                   ("release_min_mv", least * 1e3),
+                   ("release_settled_mv", min(r["settled"] for r in found) * 1e3),
+                   ("release_dip_mv", max(r["settled"] - r["least"] for r in found) * 1e3),
+                   ("trip_mv", trip * 1e3), ("release_margin_mv", (least - trip) * 1e3)]
         elif name == "threshold":
             # Untrimmed: code 16 at the trim condition (27 C, 1.8 V, the corner's process),
             # the spread that the DAC range must cover; printed, never gated.

@@ -7,7 +7,7 @@ import numpy as np
 from . import MeasureError
 
 __all__ = ["MeasureError", "series", "crossings", "first_crossing", "value_at", "max_between",
-           "ramp_thresholds", "delay", "wake_delay", "step_read", "hysteresis_db", "ratio_db", "figure_line",
+           "ramp_thresholds", "delay", "wake_delay", "step_read", "releases", "hysteresis_db", "ratio_db", "figure_line",
            "read_raw", "parse_figures"]
 
 
@@ -122,6 +122,29 @@ def step_read(t, sd, vdd, t_signal, t_read):
     low = max_between(t, sd, float(t[0]), t_signal, name="SD") < vdd / 2.0
     high = value_at(t, sd, t_read, name="SD") > vdd / 2.0
     return bool(low), bool(high)
+
+
+def releases(t, pd, hold, sd, margin, vdd, span):
+    """Each PD release with no signal: a dict of SD's largest value over `span` from PD falling,
+    the least `margin` (V(AVGN) - V(AVGP)) after HOLD falls to the end of the span, and `margin`
+    at that end. MeasureError when a release has no span after it or the holds stay
+    closed."""
+    t, pd = series(t, pd, "PD")
+    out = []
+    for t_pd in crossings(t, pd, vdd / 2.0, "fall", name="PD"):
+        t_end = t_pd + span
+        if t_end > t[-1]:
+            raise MeasureError(f"the release at {t_pd:.4g} s has no {span:.4g} s after it")
+        t_open = first_crossing(t, hold, vdd / 2.0, "fall", after=t_pd, before=t_end, name="HOLD")
+        _, m = series(t, margin, "margin")
+        settled = value_at(t, m, t_end)
+        inside = m[(t > t_open) & (t < t_end)]
+        out.append({"release": float(t_pd), "open": t_open,
+                    "sd_max": max_between(t, sd, t_pd, t_end, name="SD"),
+                    "least": float(min(np.min(inside, initial=np.inf), settled)), "settled": settled})
+    if not out:
+        raise MeasureError("PD never falls")
+    return out
 
 
 def _positive(value, name):

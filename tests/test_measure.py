@@ -249,3 +249,62 @@ def test_read_ascii_raw_garbled(tmp_path):
     with pytest.raises(MeasureError, match="NaN"):
         nan = STEP_POINTS[:4] + [(7e-6, "nan", 0.0)] + STEP_POINTS[5:]
         measure.read_raw(write_ascii_raw(tmp_path / "nan.raw", nan))
+
+
+def release_waves(decays, span=1e-6, step=1e-9):
+    """PD released at 100 ns and again 1 us after each window; HOLD opens 100 ns after each
+    release; the margin jumps at the opening and decays by `drop` mV to `settled` mV."""
+    t = np.arange(0.0, 0.1e-6 + len(decays) * (span + 0.5e-6), step)
+    pd = np.full_like(t, VDD)
+    hold = np.full_like(t, VDD)
+    margin = np.zeros_like(t)
+    t_rel = 0.1e-6
+    for settled, drop in decays:
+        awake = (t >= t_rel) & (t < t_rel + span)
+        pd[awake] = 0.0
+        opened = (t >= t_rel + 0.1e-6) & (t < t_rel + span)
+        hold[opened] = 0.0
+        since = t[opened] - (t_rel + 0.1e-6)
+        margin[opened] = (settled + drop * np.exp(-since / 50e-9)) * 1e-3
+        t_rel += span + 0.5e-6
+    return t, pd, hold, margin
+
+
+def test_releases_known_answer():
+    t, pd, hold, margin = release_waves([(15.0, 30.0), (12.0, -8.0)])
+    sd = np.zeros_like(t)
+    found = measure.releases(t, pd, hold, sd, margin, VDD, 0.95e-6)
+    assert [r["release"] for r in found] == pytest.approx([0.1e-6, 1.6e-6], abs=2e-9)
+    assert [r["open"] for r in found] == pytest.approx([0.2e-6, 1.7e-6], abs=2e-9)
+    assert found[0]["least"] * 1e3 == pytest.approx(15.0 + 30.0 * math.exp(-750 / 50), abs=0.01)
+    assert found[1]["least"] * 1e3 == pytest.approx(12.0 - 8.0, abs=0.01)
+    assert found[1]["settled"] * 1e3 == pytest.approx(12.0 - 8.0 * math.exp(-750 / 50), abs=0.01)
+    assert all(r["sd_max"] == 0.0 for r in found)
+
+
+def test_releases_each_release_in_both_orders():
+    for decays in ([(15.0, 30.0), (12.0, -8.0)], [(12.0, -8.0), (15.0, 30.0)]):
+        t, pd, hold, margin = release_waves(decays)
+        found = measure.releases(t, pd, hold, np.zeros_like(t), margin, VDD, 0.95e-6)
+        assert min(r["least"] for r in found) * 1e3 == pytest.approx(4.0, abs=0.01)
+
+
+def test_releases_sd_pulse_is_seen():
+    t, pd, hold, margin = release_waves([(15.0, 30.0)])
+    sd = np.where((t > 0.25e-6) & (t < 0.26e-6), VDD, 0.0)
+    assert measure.releases(t, pd, hold, sd, margin, VDD, 0.95e-6)[0]["sd_max"] == VDD
+
+
+def test_releases_fail_without_holds_opening_span_or_release():
+    t, pd, hold, margin = release_waves([(15.0, 30.0)])
+    sd = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        measure.releases(t, pd, np.full_like(t, VDD), sd, margin, VDD, 0.95e-6)
+    with pytest.raises(MeasureError):
+        measure.releases(t, pd, hold, sd, margin, VDD, 2e-6)
+    with pytest.raises(MeasureError):
+        measure.releases(t, np.full_like(t, VDD), hold, sd, margin, VDD, 0.95e-6)
+    bad = margin.copy()
+    bad[500] = np.nan
+    with pytest.raises(MeasureError):
+        measure.releases(t, pd, hold, sd, bad, VDD, 0.95e-6)
