@@ -2,7 +2,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test pytest layout png signoff pending walltimes crossings wake-seeds ramp-halving powerup trim stability-cells model-curves datasheet-plots clean
+.PHONY: demo test pytest layout png signoff pending walltimes crossings wake-seeds release-seeds ramp-halving powerup trim stability-cells model-curves datasheet-plots clean
 
 # the function bench at tt, its SD times
 demo:
@@ -57,6 +57,9 @@ crossings:
 
 wake-seeds:
 	$(SIGNOFF) sim $(OUTSIDE) quiet --corner tt --samples 20 --seed 1 -j 2 --out build/outside/quiet
+
+release-seeds:
+	$(SIGNOFF) sim $(OUTSIDE) release --corner tt --samples 20 --seed 1 -j 4 --out build/outside/release
 
 ramp-halving:
 	$(SIGNOFF) sim $(OUTSIDE) threshold_halved --corner tt --samples 0 -j 1 --out build/outside/threshold_halved

@@ -23,7 +23,7 @@ rsa sa inpa 50
 rsb sb inna 50
 
 xcore vddc VSS inpa inna vbn vbp outmax outmin okl_core
-xv VDD VSS vbp pd outmax outmin avgp avgn okl_vtoi
+xv VDD VSS vbp pd outmax outmin avgp avgn preset okl_vtoi
 
 * rectification chain, 1010 at 1.25 Gb/s (wf) and 100 Mb/s (ws)
 vwf wf 0 pwl(0 0 66.5p 1 733.5p 1 866.5p -1 1533.5p -1 1666.5p 1) r=66.5p
@@ -37,7 +37,7 @@ rsp sp rinp 50
 rsn sn rinn 50
 xin VDD VSS rinp rinn rinpa rinna okl_input
 xcr VDD VSS rinpa rinna vbn vbp routmax routmin okl_core
-xvr VDD VSS vbp pd routmax routmin ravgp ravgn okl_vtoi
+xvr VDD VSS vbp pd routmax routmin ravgp ravgn rpreset okl_vtoi
 * top-level wire load estimates
 cwrmax routmax VSS 10f
 cwrmin routmin VSS 10f

@@ -19,8 +19,8 @@ xmax VDD VSS INPA INNA VBN VBP OUTMAX okl_max
 xmin VDD VSS INPA INNA VBN VBP OUTMIN okl_min
 .ends okl_core_op
 xcore VDD VSS inpa inna vbn vbp outmax outmin okl_core_op
-xvtoi VDD VSS vbp pd outmax outmin avgp avgn okl_vtoi
-xcomp VDD VSS vbn vbp pd avgp avgn sd okl_comp
+xvtoi VDD VSS vbp pd outmax outmin avgp avgn preset okl_vtoi
+xcomp VDD VSS vbn vbp preset avgp avgn sd okl_comp
 cwvbn vbn VSS 30f
 cwvbp vbp VDD 30f
 csd sd 0 20f

@@ -1,8 +1,8 @@
-okalinksense powerup: supply ramp in power-down, release, quiet window, burst
+okalinksense powerup: supply ramp in power-down, release, no signal for 1 us, then a burst
 .include design/okalinksense.spice
 
-* release 4 us after the ramp, once vcm has settled
-.param tramp=2u trelease=6u
+* release 4 us after a 1 us ramp; the 100 us ramp follows in the control block
+.param tramp=1u trelease=5u
 vdd VDD 0 pwl(0 0 {tramp} {vdd})
 vss VSS 0 0
 ibias VDD ibias 10u
@@ -18,11 +18,10 @@ rt2 VSS t2 1k
 rt1 VSS t1 1k
 rt0 VSS t0 1k
 
-* 200 mVppd 1010 at 1.25 Gb/s from release
-vsq sq 0 pulse(-1 1 {trelease} 133p 133p 667p 1.6n)
-venv env 0 pwl(0 0 {trelease} 0 {trelease+0.1n} 0.2)
-bp srcp 0 v = 0.9 + v(env)/4*v(sq)
-bn srcn 0 v = 0.9 - v(env)/4*v(sq)
+* 200 mVppd 1010 at 1.25 Gb/s from 1 us after release
+vsq sq 0 pulse(-1 1 0 133p 133p 667p 1.6n)
+bp srcp 0 v = time < {trelease + 1u} ? 0.9 : 0.9 + 0.05*v(sq)
+bn srcn 0 v = time < {trelease + 1u} ? 0.9 : 0.9 - 0.05*v(sq)
 rsp srcp INP 50
 rsn srcn INN 50
 
@@ -31,24 +30,72 @@ csd SD 0 20f
 
 .control
 set num_threads=1
-save v(SD) v(VDD)
-tran 50p 7u
-let vfull = vecmax(v(VDD))
-let half = vfull/2
-let quiet = -1
-let tas = -1
-meas tran quiet max v(SD) from=10n to=6u
-meas tran tas when v(SD)=$&half rise=1 from=6u
-if quiet < 0 or quiet > 0.1*vfull
-  echo "FAIL: SD rose during the supply ramp"
-else
-  echo "powerup_quiet_max_v = $&quiet"
-  if tas > 6u
-    let delay = (tas - 6u)*1e9
-    echo "powerup_assert_ns = $&delay"
-  else
-    echo "FAIL: SD did not assert on the burst"
+save v(SD) v(VDD) v(xdut.avgn) v(xdut.avgp) v(xdut.preset)
+foreach ramp 1 100
+  if $ramp = 100
+    alterparam tramp = 100u
+    alterparam trelease = 110u
+    reset
   end
+  let tr = $ramp*1e-6
+  let trel = tr + 4e-6
+  if $ramp = 100
+    let trel = tr + 10e-6
+  end
+  let tsig = trel + 1e-6
+  let tstop = tsig + 1e-6
+  * steps of 1 ns at most through the slow ramp, 50 ps through the fast one
+  let tmax = 50e-12
+  if $ramp = 100
+    let tmax = 1e-9
+  end
+  tran $&tmax $&tstop 0 $&tmax
+  let vfull = vecmax(v(VDD))
+  let half = vfull/2
+  let md = v(xdut.avgn) - v(xdut.avgp)
+
+  * quiet through the ramp and the wait, then 1 us of no signal
+  let quiet = -1
+  let qrel = -1
+  meas tran quiet max v(SD) from=10n to=$&trel
+  meas tran qrel max v(SD) from=$&trel to=$&tsig
+  if quiet < 0 or quiet > 0.1*vfull
+    echo "FAIL: SD rose during the supply ramp or the wait ($ramp us ramp)"
+  else
+    echo "powerup_quiet_max_v_$ramp = $&quiet"
+  end
+  if qrel < 0 or qrel > 0.1*vfull
+    echo "FAIL: SD rose with no signal after the release ($ramp us ramp)"
+  else
+    echo "powerup_release_sd_max_v_$ramp = $&qrel"
+  end
+
+  * V(AVGN) - V(AVGP) from the comparator's release
+  let tpre = -1
+  meas tran tpre when v(xdut.preset)=$&half fall=1 from=$&trel to=$&tsig
+  if tpre > 0
+    let least = 1
+    let settled = 1
+    meas tran least min md from=$&tpre to=$&tsig
+    meas tran settled find md at=$&tsig
+    let least_mv = least*1e3
+    let settled_mv = settled*1e3
+    echo "powerup_release_min_mv_$ramp = $&least_mv"
+    echo "powerup_release_settled_mv_$ramp = $&settled_mv"
+  else
+    echo "FAIL: the comparator preset did not let go within 1 us of the release ($ramp us ramp)"
+  end
+
+  * the burst
+  let tas = -1
+  meas tran tas when v(SD)=$&half rise=1 from=$&tsig
+  if tas > tsig
+    let delay = (tas - tsig)*1e9
+    echo "powerup_assert_ns_$ramp = $&delay"
+  else
+    echo "FAIL: SD did not assert on the burst ($ramp us ramp)"
+  end
+  destroy all
 end
 .endc
 .end

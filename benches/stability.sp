@@ -25,7 +25,7 @@ xmn VDD VSS inpa inna vbn vbp outmin okl_min_probe
 * top-level loads and the next stage
 cwmax outmax VSS 10f
 cwmin outmin VSS 10f
-xv VDD VSS vbp pd outmax outmin avgp avgn okl_vtoi
+xv VDD VSS vbp pd outmax outmin avgp avgn preset okl_vtoi
 
 .control
 set num_threads=1

@@ -41,8 +41,8 @@ vacomp VDD2 vdcomp 0
 vabias VDD2 vdbias 0
 xsin   vdin   VSS INP2 INN2 sinpa sinna                                  okl_input
 xscore vdcore VSS sinpa sinna svbn svbp soutmax soutmin                  okl_core
-xsvtoi vdvtoi VSS svbp pd soutmax soutmin savgp savgn                    okl_vtoi
-xscomp vdcomp VSS svbn svbp pd savgp savgn ssd                           okl_comp
+xsvtoi vdvtoi VSS svbp pd soutmax soutmin savgp savgn spreset            okl_vtoi
+xscomp vdcomp VSS svbn svbp spreset savgp savgn ssd                      okl_comp
 xsbias vdbias VSS ibias2 pd t4 t3 t2 t1 t0 svbn svbp savgn               okl_bias
 csvbn svbn VSS 30f
 csvbp svbp VDD2 30f

@@ -14,8 +14,8 @@ vmx outmax 0 {vcore}
 vmn outmin 0 {vcore}
 
 * the stage and its next stage, wired as in the top
-xv VDD VSS vbp pd outmax outmin avgp avgn okl_vtoi
-xc VDD VSS vbn vbp pd avgp avgn sd okl_comp
+xv VDD VSS vbp pd outmax outmin avgp avgn preset okl_vtoi
+xc VDD VSS vbn vbp preset avgp avgn sd okl_comp
 csd sd VSS 20f
 cwvbn vbn VSS 30f
 cwvbp vbp VDD 30f

@@ -1,8 +1,8 @@
 .subckt okalinksense VDD VSS INP INN IBIAS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SD
 xin   VDD VSS INP INN inpa inna                                    okl_input
 xcore VDD VSS inpa inna vbn vbp outmax outmin                      okl_core
-xvtoi VDD VSS vbp PD outmax outmin avgp avgn                       okl_vtoi
-xcomp VDD VSS vbn vbp PD avgp avgn SD                              okl_comp
+xvtoi VDD VSS vbp PD outmax outmin avgp avgn preset                okl_vtoi
+xcomp VDD VSS vbn vbp preset avgp avgn SD                          okl_comp
 * the threshold current lifts avgn, the side that outmax pulls down
 xbias VDD VSS IBIAS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vbn vbp avgn  okl_bias
 

@@ -34,7 +34,7 @@ RELEASE_SPAN = 1000e-9                  # no signal after each release
 RELEASE_BURST = 1000e-9                 # 200 mVppd 1010 at 100 Mb/s
 RELEASE_HOLDS = (0.5e-6, 2e-6, 10e-6)   # PD high after each burst
 BENCHES = ("threshold", "threshold_halved", "rate", "wake", "quiet", "release", "model")
-SAVED = ["v(sd)", "v(pd)", "v(ibias)", "v(xdut.avgp)", "v(xdut.avgn)", "v(xdut.xvtoi.hold)"]
+SAVED = ["v(sd)", "v(pd)", "v(ibias)", "v(xdut.avgp)", "v(xdut.avgn)", "v(xdut.preset)"]
 
 
 class BenchError(Exception):
@@ -164,6 +164,9 @@ def programs_for(name):
         env = ramp_envelope(rising_only=True)
         t, p, _ = stimulus.pattern(RATE_SLOW, T_QUIET, env.end, env, vcm=0.0)
         progs.append(Program("ramp", t, p, env, env.end, gain=True))
+        env = stimulus.constant(T_PD_FALL, WAKE_MVPPD, T_PD_FALL + WAKE_SPAN)
+        t, p, _ = stimulus.pattern(RATE_SLOW, T_PD_FALL, T_PD_FALL + WAKE_SPAN, env, vcm=0.0)
+        progs.append(Program("slowburst", t, p, env, T_PD_FALL + WAKE_SPAN))
     if name == "wake":
         t_burst = T_PD_FALL
         env = stimulus.constant(t_burst, WAKE_MVPPD, t_burst + WAKE_SPAN)
@@ -319,9 +322,9 @@ class Bench:
                 info(f"{label}: {error}; ramp re-centred on {gain:.1f} mVppd")
         raise BenchError(f"{label}: no threshold found in three ramps (last centre {gain:.1f} mVppd)")
 
-    def wake(self, code, vdd, temp):
-        self.condition("burst", vdd, temp)
-        data = self.run(code, self.programs["burst"].stop, "wake")
+    def wake(self, code, vdd, temp, program="burst"):
+        self.condition(program, vdd, temp)
+        data = self.run(code, self.programs[program].stop, "wake" if program == "burst" else f"wake_{program}")
         return measure.wake_delay(data["time"], data["v(pd)"], data["v(sd)"], vdd)
 
     def quiet(self, code, vdd, temp):
@@ -345,14 +348,14 @@ class Bench:
                 raise BenchError(f"burst {k + 1} ({WAKE_MVPPD:g} mVppd at 100 Mb/s) did not assert SD "
                                  f"(code {code})")
         margin = data["v(xdut.avgn)"] - data["v(xdut.avgp)"]
-        found = measure.releases(t, data["v(pd)"], data["v(xdut.xvtoi.hold)"], sd, margin, vdd, RELEASE_SPAN)
+        found = measure.releases(t, data["v(pd)"], data["v(xdut.preset)"], sd, margin, vdd, RELEASE_SPAN)
         if len(found) != 1 + len(RELEASE_HOLDS):
             raise BenchError(f"{len(found)} PD releases in the cycles run; "
                              f"{1 + len(RELEASE_HOLDS)} were expected")
         for r, hold in zip(found, (None,) + RELEASE_HOLDS):
             after = "power-down from the operating point" if hold is None else \
                 f"a burst and {hold * 1e6:g} us of power-down"
-            info(f"release at {r['release'] * 1e6:.2f} us after {after}: averagers let go "
+            info(f"release at {r['release'] * 1e6:.2f} us after {after}: comparator preset let go "
                  f"{(r['open'] - r['release']) * 1e9:.1f} ns later, least V(AVGN) - V(AVGP) "
                  f"{r['least'] * 1e3:.2f} mV, {r['settled'] * 1e3:.2f} mV at "
                  f"{RELEASE_SPAN * 1e9:.0f} ns, SD at most {r['sd_max']:.3f} V")
@@ -475,13 +478,15 @@ def main(argv=None):
         elif name == "release":
             found = bench.release(code, vdd, temp)
             trip = bench.upper_trip(code, vdd, temp)
+            wake = bench.wake(code, vdd, temp, "slowburst")
             bench.check_draw()
             least = min(r["least"] for r in found)
             out = [("code", code), ("release_sd_max_v", max(r["sd_max"] for r in found)),
                    ("release_min_mv", least * 1e3),
                    ("release_settled_mv", min(r["settled"] for r in found) * 1e3),
                    ("release_dip_mv", max(r["settled"] - r["least"] for r in found) * 1e3),
-                   ("trip_mv", trip * 1e3), ("release_margin_mv", (least - trip) * 1e3)]
+                   ("trip_mv", trip * 1e3), ("release_margin_mv", (least - trip) * 1e3),
+                   ("wake_100m_ns", wake * 1e9)]
         elif name == "threshold":
             # Untrimmed: code 16 at the trim condition (27 C, 1.8 V, the corner's process),
             # the spread that the DAC range must cover; printed, never gated.

@@ -116,6 +116,9 @@ class Fixture:
         for level, b in zip(trim.bits_of(self.code), range(4, -1, -1)):
             value = self.trims[b] if self.trims else f"{{{level}*vdd}}"
             out.append(f"V{p}t{b} {p}_trim{b} 0 {value}")
+        # the comparator without its V-to-I stage is released from its preset
+        if "preset" in {q.lower() for q in self.ports}:
+            out.append(f"V{p}preset {p}_preset 0 0")
         out.append(f"X{p} " + " ".join(self.node(q) for q in self.ports) + f" {self.name}")
         if "sd" in {q.lower() for q in self.ports}:
             out.append(f"C{p}sd {p}_sd 0 20f")
@@ -294,7 +297,7 @@ class Characterisation:
             "vtoi": fixture(text, "fx_vtoi", drop=["okl_input", "okl_core"],
                             ports=["outmax", "outmin", "avgp", "avgn"]),
             "comp": fixture(text, "fx_comp", drop=["okl_input", "okl_core", "okl_vtoi"],
-                            ports=["avgp", "avgn"]),
+                            ports=["avgp", "avgn", "preset"]),
         }
         self.params = {"vdd": self.vdd, "temp": self.temp, "code": self.code}
 
