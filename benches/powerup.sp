@@ -44,10 +44,10 @@ foreach ramp 1 100
   end
   let tsig = trel + 1e-6
   let tstop = tsig + 1e-6
-  * steps of 1 ns at most through the slow ramp, 50 ps through the fast one
-  let tmax = 50e-12
+  * steps of at most 0.5 ns, 2 ns through the slow ramp
+  let tmax = 0.5e-9
   if $ramp = 100
-    let tmax = 1e-9
+    let tmax = 2e-9
   end
   tran $&tmax $&tstop 0 $&tmax
   let vfull = vecmax(v(VDD))

@@ -20,10 +20,11 @@ comparator started every wake firmly deasserted, at the cost of five averager ti
 wake (S5). Taken in (stage 2): both averagers are held at VSS in power-down, and a timer fed
 from VBP lets them go once the bias and the core have settled (the core's outputs sit 1.5 V
 apart in power-down), after which kick capacitors lift both nodes to about their operating
-level with AVGN about 20 mV the higher, more than four comparator-offset sigmas. Run that shows
-it: the ``function`` bench's no-signal window (100-600 ns after release at 100 ns) at every
-corner, SD at most 0.11 mV (run E), and the same window over 20 mismatch seeds at their trimmed
-codes (``make wake-seeds``, doc/outside-runs.md): SD at most 27.9 uV, margin 7.9 to 18.2 mV.
+level with AVGN about 30 mV the higher, above the no-signal difference at a trimmed code. The
+comparator stays preset until the kick is half-way up. Runs that show it: the ``release``
+bench (rows ``release_quiet``, ``release_dip`` and ``release_margin`` at every corner, after a
+release from power-down at the operating point and after bursts followed by 0.5, 2 and 10 us
+of power-down) and ``make release-seeds`` over 20 mismatch seeds (doc/outside-runs.md).
 
 Seen in the first cut's 20-seed ``threshold`` run (``signoff run signoff/okalinksense.toml``,
 commit 358923f): at mismatch seed 17 the trim's first step (code 16) found SD high in the no-signal
@@ -32,7 +33,7 @@ AVGP in power-down, then falling; SD rose at about 299 ns, when V(AVGN) - V(AVGP
 +12 mV, and stayed high with the difference settling near -7 mV. This is not the wake pulse of
 this case (the held rails did their part): the seed's offset lies beyond the threshold of code
 16, so SD is high in steady state with no signal. It was one of the six seeds out of the DAC's
-reach; every one of the 20 seeds now trims (run E).
+reach; every one of the 20 seeds now trims (run I).
 
 Case 2: rows that require the extracted core
 --------------------------------------------
@@ -46,13 +47,13 @@ Taken in: ``held_code_threshold`` and ``rate_1g25`` are judged only with the ext
 placed in the whole macro, at their listed corners. Until the drawn core exists both stay in
 signoff/pending whatever their schematic figures, and the ``threshold`` and ``rate`` benches
 print, beside their figures, which core netlist they simulated (schematic or extracted).
-With the drawn core in place both are judged on it (run E): held_code_threshold is met (56.4 to
-63.1 mVppd), and rate_1g25 is unmet at 14.42 dB and stays in signoff/pending.
+With the drawn core in place both are judged on it (run I): held_code_threshold is met (56.3 to
+63.0 mVppd), and rate_1g25 is unmet at 14.42 dB and stays in signoff/pending.
 
 Review of the first cut on transistors (S1 to S9)
 -------------------------------------------------
 
-Run E is the CI run named in the README's results; figures are from the schematic blocks with
+Run I is the CI run named in the README's results; figures are from the schematic blocks with
 the extracted core in the whole macro unless an entry says otherwise.
 
 .. list-table::
@@ -68,7 +69,7 @@ the extracted core in the whole macro unless an entry says otherwise.
        stays biased through power-down.
      - ``dac`` bench, rows ``dac_drift`` (within 3 %) and ``dac_settle`` (at most 50 ns);
        ``held_code_threshold`` and ``hysteresis`` at every corner
-     - met (run E): drift -0.52 to +0.30 %, settling at most 34.4 ns
+     - met (run I): drift -0.52 to +0.30 %, settling at most 34.4 ns
    * - S2
      - Shifter drains on their own node, a small min pull-down beside a fixed sink, short
        cascodes; three recorded attempts at the speed target (design notes, 'The rectifier
@@ -83,21 +84,24 @@ the extracted core in the whole macro unless an entry says otherwise.
      - Comparator pair at 200 um^2 a device, long V-to-I tails, RSS table in the design
        notes.
      - ``trimmed_threshold`` (untrimmed threshold printed per seed), ``comp_offset``
-     - met (run E): 20 of 20 seeds at 56.4-59.6 mVppd, codes 2-25, after the comparator's
+     - met (run I): 20 of 20 seeds at 56.2-59.9 mVppd, codes 6-26, after the comparator's
        built-in offset and a 13 % larger DAC step (design notes, 'One seed out of the trim
        range with the two-row layout'); comp_offset met, 1.08 mV. The untrimmed sigma is
-       15.9 mVppd against the 8 mVppd aim
+       14.1 mVppd against the 8 mVppd aim
    * - S5
      - Both averagers held at VSS in power-down, released by a timer after the bias and the
-       core have settled, then kicked to about their operating levels with AVGN higher.
-     - ``wake`` at every corner; ``make wake-seeds`` (outside CI)
-     - wake unmet with the extracted core (no assert on the 1.25 Gb/s burst), pending; the
-       no-signal window over 20 seeds met (doc/outside-runs.md)
+       core have settled, then kicked to about their operating levels with AVGN about 30 mV
+       higher; the comparator preset until the kick is half-way up.
+     - ``wake`` at every corner; ``release`` rows; ``make release-seeds`` (outside CI)
+     - wake unmet with the extracted core (no assert on the 1.25 Gb/s burst), pending. A
+       comparator let go at the PD edge drifted to assert on held, equal averagers and pulsed
+       SD after releases at ss_cold; the preset now outlasts the hold (release rows met,
+       run I)
    * - S6
      - Hysteresis from the cross-coupled loads at a ratio of 1.045.
      - ``hysteresis``, ``hysteresis_band`` (2.4 to 3.6 dB), ``hysteresis_seeds``
        (2 to 4.5 dB over 20 seeds)
-     - met (run E): 2.46-2.90 dB over the corners, 2.28-3.91 dB over the 20 seeds; held still
+     - met (run I): 2.45-2.90 dB over the corners, 2.21-3.81 dB over the 20 seeds; held still
        the window is about 1.4 mV, most of it is the comparator's delay on the ramp (model,
        design notes)
    * - S7
@@ -105,7 +109,7 @@ the extracted core in the whole macro unless an entry says otherwise.
        probed copies of the cells inside the bench, at the tie and with one winner.
      - ``stability_max``, ``stability_min``
      - met on the schematic copies, which carry each net's extracted capacitance lumped to
-       VSS, generated by tools/stability_cells.py (run E: 64.1-66.3 and 62.0-77.9 deg); the
+       VSS, generated by tools/stability_cells.py (run I: 64.1-66.3 and 62.0-77.9 deg); the
        coupling between nets is not
        represented (signoff/pending,
        stability_extracted)
@@ -113,7 +117,7 @@ the extracted core in the whole macro unless an entry says otherwise.
      - V-to-I tails at 10 uA and a wider pair; DAC base current against the core offset.
      - ``headroom``, ``dc_sign_code0`` at every corner
      - headroom unmet in core devices (-458 mV at ff_hot), pending; dc_sign_code0 met
-       (0.49 mV at ff_hot, run E), but codes 0 and 1 lie below a nominal part's no-signal
+       (0.48 mV at ff_hot, run I), but codes 0 and 1 lie below a nominal part's no-signal
        level (pending, dac_code0)
    * - S9
      - Matched devices of the two circuits equal in size, with identical cascodes and bias
@@ -138,17 +142,17 @@ Review of the revised plan (R1 to R5)
        timer lets the averagers go.
      - ``dac`` bench (``dac_drift``, ``dac_settle``); ``trimmed_threshold``; ``wake``
      - drift (-0.52 to +0.30 %) and settling (at most 34.4 ns) met, every seed trimmed
-       (run E); wake as in S5
+       (run I); wake as in S5
    * - R2
      - One RSS table with areas and added capacitance (design notes, 'Offset budget'); area
        spent on the comparator and the tails; DAC step raised towards 2.5 mVppd.
      - untrimmed spread per seed (``threshold``); ``comp_offset`` over 20 seeds
-     - every seed trimmed, comp_offset met; RSS 16.9 mVppd in the scratch budget and 15.9
-       mVppd measured over 20 seeds (run E), against the 8 mVppd aim
+     - every seed trimmed, comp_offset met; RSS 16.9 mVppd in the scratch budget and 14.1
+       mVppd measured over 20 seeds (run I), against the 8 mVppd aim
    * - R3
      - Hysteresis band 2.4 to 3.6 dB over supply and temperature, DAC drift within 3 %.
      - ``hysteresis_band``, ``dac_drift``, ``held_code_threshold``
-     - met (run E)
+     - met (run I)
    * - R4
      - The core, comp and dac benches print the figures that check S2 to S4, with project
        rows.

@@ -324,7 +324,7 @@ class Bench:
 
     def wake(self, code, vdd, temp, program="burst"):
         self.condition(program, vdd, temp)
-        data = self.run(code, self.programs[program].stop, "wake" if program == "burst" else f"wake_{program}")
+        data = self.run(code, self.programs[program].stop, "wake")
         return measure.wake_delay(data["time"], data["v(pd)"], data["v(sd)"], vdd)
 
     def quiet(self, code, vdd, temp):

@@ -121,3 +121,23 @@ def test_halved_ramp_takes_twice_as_long():
 def test_quiet_bench_has_no_input_program():
     assert [p.name for p in bench.programs_for("quiet")] == ["trim"]
     assert bench.main(["nokit"]) == 2
+
+
+def test_release_program_and_pd_chain():
+    progs = bench.programs_for("release")
+    assert [p.name for p in progs] == ["trim", "cycles", "ramp", "slowburst"]
+    cycles = progs[1]
+    bursts = cycles.envelope.slow
+    assert len(bursts) == len(bench.RELEASE_HOLDS)
+    # PD rises as each burst ends and falls after its hold
+    rises, falls = cycles.pd[0::2], cycles.pd[1::2]
+    assert [t for t, v in rises] == pytest.approx([end for _, end in bursts])
+    assert all(v == 1.0 for _, v in rises) and all(v == 0.0 for _, v in falls)
+    assert [f[0] - r[0] for r, f in zip(rises, falls)] == pytest.approx(list(bench.RELEASE_HOLDS))
+    assert cycles.stop > falls[-1][0] + bench.RELEASE_SPAN
+    # a burst of whole bits at 200 mVppd, none outside the bursts
+    assert max(cycles.dev) == pytest.approx(0.05) and cycles.envelope(bursts[0][0] - 2e-9) == 0
+    deck = bench.deck_text("t", Path("/h.spice"), Path("/n.spice"), Path("/top.spice"), progs)
+    assert re.search(r"(?m)^Vpd pd_0 0 PWL\(", deck)
+    assert re.search(r"(?m)^Vpd_cycles pd_s pd_0 PWL\(.*\) td=\{d_cycles\}$", deck)
+    assert "Rpd pd_s pd 1k" in deck

@@ -131,17 +131,40 @@ def corners(run):
     save(fig, ax, path)
 
 
+def waveform(run, bench, corner):
+    """The last waveform a command bench saved under its own name at a corner."""
+    raws = sorted((run / "spec" / bench / corner).glob(f"*_{bench}.raw"))
+    if not raws:
+        raise PlotError(f"no {bench} waveform at {corner}")
+    return measure.read_raw(raws[-1])
+
+
 def wake(run):
     fig, ax, path = figure("wake", "Wake: PD falls as a 200 mVppd 1.25 Gb/s burst starts",
                            "time (ns)", "V")
     for corner in CORNERS:
-        raws = sorted((run / "spec/wake" / corner).glob("*_wake.raw"))
-        if not raws:
-            raise PlotError(f"no wake waveform at {corner}")
-        data = measure.read_raw(raws[-1])
+        data = waveform(run, "wake", corner)
         t = [x * 1e9 for x in data["time"]]
         ax.plot(t, data["v(sd)"], color=STYLE[corner], label=f"SD, {corner}")
         ax.plot(t, data["v(pd)"], color=STYLE[corner], ls=":", label=f"PD, {corner}")
+    save(fig, ax, path)
+
+
+def release(run):
+    fig, ax, path = figure("release", "Release after a burst and 10 us of power-down, no signal",
+                           "time after PD falls (ns)", "V(AVGN) - V(AVGP) (mV)")
+    for corner in CORNERS:
+        data = waveform(run, "release", corner)
+        t_pd = measure.crossings(data["time"], data["v(pd)"], data["v(pd)"].max() / 2, "fall")[-1]
+        keep = (data["time"] >= t_pd) & (data["time"] <= t_pd + 600e-9)
+        t = (data["time"][keep] - t_pd) * 1e9
+        margin = (data["v(xdut.avgn)"] - data["v(xdut.avgp)"])[keep] * 1e3
+        ax.plot(t, margin, color=STYLE[corner], label=corner)
+        t_go = measure.first_crossing(data["time"], data["v(xdut.preset)"], data["v(pd)"].max() / 2,
+                                      "fall", after=t_pd)
+        ax.axvline((t_go - t_pd) * 1e9, color=STYLE[corner], ls=":", lw=0.8)
+    ax.text(0.98, 0.95, "dotted: comparator preset lets go", transform=ax.transAxes, ha="right",
+            va="top", fontsize=7)
     save(fig, ax, path)
 
 
@@ -152,7 +175,7 @@ def main(argv=None):
         return 2
     run = Path(argv[0]) if argv else ROOT / "build/signoff/okalinksense"
     try:
-        for plot in (threshold_against_code, threshold_against_rate, corners, wake):
+        for plot in (threshold_against_code, threshold_against_rate, corners, wake, release):
             plot(run)
     except (PlotError, measure.MeasureError, KeyError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)

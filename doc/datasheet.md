@@ -53,7 +53,7 @@ depend on it are open (see the README and signoff/pending).
 
 ## Electrical characteristics
 
-All figures are from run E, `.ci/run` on a clean clone of commit 2dfd0df (CI's fixed
+All figures are from run I, `.ci/run` on a clean clone of commit 48f3ea8 (CI's fixed
 corners and seeds). Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and
 capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Min and max are over the three corners
 unless the conditions say seeds; typ is tt. Source: X is the extracted core with the other
@@ -61,16 +61,17 @@ blocks as schematics, S is a schematic block alone, M is the model fitted in the
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| assert threshold, trimmed | 27 C, 1.8 V, 20 mismatch seeds, 100 Mb/s | 56.4 | | 59.6 | mVppd | X |
-| trim code | 20 seeds (nominal part 14) | 2 | | 25 | | X |
-| untrimmed threshold | code 16, 20 seeds, sigma 15.9 mVppd | 38.2 | 59.0 (mean) | 106.6 | mVppd | X |
-| assert threshold, held code | code found at 27 C, 1.8 V on each process | 56.4 | 56.6 | 63.1 | mVppd | X |
+| assert threshold, trimmed | 27 C, 1.8 V, 20 mismatch seeds, 100 Mb/s | 56.2 | | 59.9 | mVppd | X |
+| trim code | 20 seeds (nominal part 14) | 6 | | 26 | | X |
+| untrimmed threshold | code 16, 20 seeds, sample sigma 14.1 mVppd | 37.7 | 59.0 (mean) | 93.2 | mVppd | X |
+| assert threshold, held code | code found at 27 C, 1.8 V on each process | 56.3 | 56.6 | 63.0 | mVppd | X |
 | deassert threshold, held code | | 40.5 | 40.5 | 45.2 | mVppd | X |
-| hysteresis, held code | | 2.46 | 2.90 | 2.90 | dB | X |
-| hysteresis, trimmed | 20 seeds | 2.28 | | 3.91 | dB | X |
-| assert threshold at 1.25 Gb/s | ss_cold, held code | | 296.6 | | mVppd | X |
+| hysteresis, held code | | 2.45 | 2.90 | 2.90 | dB | X |
+| hysteresis, trimmed | 20 seeds | 2.21 | | 3.81 | dB | X |
+| assert threshold at 1.25 Gb/s | ss_cold, held code | | 296.4 | | mVppd | X |
 | threshold at 1.25 Gb/s over 100 Mb/s | ss_cold | | 14.4 | | dB | X |
 | wake, 200 mVppd at 1.25 Gb/s | from PD falling | no assert | | | | X |
+| wake, 200 mVppd at 100 Mb/s | from PD falling, trimmed code | 154 | 161 | 215 | ns | X |
 | supply current, active | tt, larger of no signal and 400 mVppd at 1.25 Gb/s | | 755.9 | | uA | X |
 | supply current, power-down | tt | | 1.31 | | uA | X |
 | threshold DAC unit | IDAC a code | 35.7 | 37.0 | 38.1 | nA | M |
@@ -81,20 +82,46 @@ blocks as schematics, S is a schematic block alone, M is the model fitted in the
 | core dead-zone gain | 30 mV DC | 0.867 | 0.887 | 0.887 | | X |
 | core rectification ratio | 60 mVppd, 1.25 Gb/s over 100 Mb/s | 0.027 | 0.041 | 0.041 | | X |
 | V-to-I gain | d(AVGP - AVGN)/d(OUTMAX - OUTMIN), DC | 0.750 | 0.879 | 0.998 | | S |
-| averager time constant | | 42.2 | 52.3 | 63.5 | ns | M |
+| averager time constant | | 40.9 | 50.6 | 61.3 | ns | M |
 | comparator trips on the threshold ramp | upper, lower | | +0.31, -5.92 | | mV | S (mean of 20 seeds) |
-| comparator trips held still | upper, lower | | -1.96, -3.39 | | mV | M |
+| comparator trips held still | upper, lower | | -1.97, -3.40 | | mV | M |
 | comparator offset | sigma of the trip centre, 20 seeds | | 1.08 | | mV | S |
 | phase margin, max circuit | tie and one winner | 64.1 | 64.1 | 66.3 | deg | X (lumped) |
 | phase margin, min circuit | tie and one winner | 62.0 | 70.2 | 77.9 | deg | X (lumped) |
-| noise at the comparator input | .noise estimate | 186.9 | 196.5 | 199.9 | uV rms | M |
-| model against transistors, assert | held code | 0.42 | 1.07 | 1.07 | % | M, X |
+| noise at the comparator input | .noise estimate | 189.4 | 199.0 | 202.3 | uV rms | M |
+| model against transistors, assert | held code | 0.43 | 1.08 | 1.08 | % | M, X |
 
 The core's dead-zone gain, rectification ratio and the 1.25 Gb/s rows miss their aims (see
 the README). "X (lumped)" means schematic copies of the core cells carrying each net's
 extracted capacitance. The held-code rows read the threshold on the bench's slow ramp; held
 still, the comparator's window is about 1.4 mV and the static assert is about 51 mVppd at tt
 (model).
+
+## Power-down and release
+
+In power-down (PD high) the bias currents are off except the threshold DAC's gate line, the
+re-bias divider stays on, both averager nodes are held at VSS and the comparator is preset,
+so SD is low. When PD falls, a timer fed from the bias keeps the averagers held until the bias
+and the rectifier have settled. Capacitors then lift both averager nodes to about their
+operating level with AVGN about 30 mV above AVGP, and the comparator's preset lets go once
+that step is half done. V(AVGN) - V(AVGP) then settles from above to its no-signal value, so
+with no input SD stays low after every release: after a long power-down, after power-up and
+after a burst followed by power-down. With a signal present at the release, SD asserts once
+the averagers have charged.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| comparator preset lets go | after PD falls, no signal | 85 | 101 | 128 | ns | X |
+| V(AVGN) - V(AVGP), least after the preset lets go | trimmed code, no signal, every release | 14.7 | 16.4 | 18.9 | mV | X |
+| V(AVGN) - V(AVGP), settled | 1 us after the release | 14.9 | 16.6 | 19.0 | mV | X |
+| SD after a release | no signal | | | 88 | uV | X |
+
+The releases are those of the release bench: from power-down at the operating point, and
+after a 200 mVppd burst at 100 Mb/s followed by 0.5, 2 and 10 us of power-down. Over 20
+mismatch seeds at tt (make release-seeds) the least V(AVGN) - V(AVGP) after a release is 8.1
+to 17.2 mV and SD stays below 21 uV.
+
+![release](datasheet_release.png)
 
 ## Plots
 

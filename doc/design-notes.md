@@ -311,9 +311,9 @@ them and are from schematics unless a note says the core was extracted.
 - Fix: both averagers held at VSS in power-down (no current); after the release a VBP copy
   charges a timer capacitor, and when it fires (55 ns after PD at tt, 62 ns at ss_cold) the
   holds open and kick capacitors lift both nodes to about their operating level, AVGN about
-  20 mV higher. The holds are at L=0.5: at L=0.15 their leakage at ff_hot lowered the V-to-I
-  gain from 0.75 to 0.61 and offset AVGN - AVGP by +1.45 mV. The timer fires after IDAC is
-  within 2 % (22-29 ns, dac bench).
+  20 mV higher (30 mV since 'SD after a release at ss_cold'). The holds are at L=0.5: at
+  L=0.15 their leakage at ff_hot lowered the V-to-I gain from 0.75 to 0.61 and offset
+  AVGN - AVGP by +1.45 mV. The timer fires after IDAC is within 2 % (22-29 ns, dac bench).
 
 ## The rectifier too slow at 1.25 Gb/s (okl_core, open)
 - Seen: core bench, tt: rectification ratio at 60 mVppd 0.19 (first cut 0.17), hand-over
@@ -510,6 +510,39 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
   and the planted fault with half the degeneration squares gives 1.36, 1.61 and 1.10 (tt,
   ss_cold, ff_hot).
 
+## SD after a release at ss_cold (okl_vtoi, okl_comp)
+- Seen: release bench on the design of commit 859ca47 (trimmed code 13): at ss_cold SD rose
+  136 to 145 ns after each release that followed a 200 mVppd burst and stayed high for 25, 42
+  and 36 ns (0.5, 2 and 10 us of power-down); tt and ff_hot stayed low. The function and quiet
+  benches release PD from power-down at the operating point, where the comparator's internal
+  nodes start near VDD and drift more slowly; in a scratch deck of that release at ss_cold its
+  output reached 0.65 V, short of switching the SD driver.
+- Cause: the comparator's preset let go at the PD edge, while the averagers were held at VSS
+  for another 100 to 125 ns. Equal inputs lie on the assert side of its upper trip (the
+  AVGN-side device is 5 % wider), so it drifted towards assert during the hold. The kick then put
+  AVGN only 12 mV above AVGP, below the settled 19 mV, and the comparator, slow at small
+  overdrive, took about 30 ns to come back, while its output crossed the SD driver's
+  threshold. After a burst the comparator's internal nodes start the release nearer their
+  operating point (p at 0.54 V against 1.58 V after a long power-down), so the drift went
+  further. A dip of V(AVGN) - V(AVGP) to -13 to -22 mV within 1 ns of the release (scratch
+  decks) was the V-to-I drains, floated to VDD behind their power-down switches, discharging
+  into the held averagers; the comparator is off then.
+- Fix: the comparator's preset comes from okl_vtoi (PRESET, the kick inverted) and lets go
+  once the kick is half-way up. The drain switches are gone, since both averagers are held at
+  VSS in power-down and the drains no longer float. The kick capacitors differ by 2 % of the
+  node (AVGN's 12.8 x 13.8 um against 12.8 x 12.8 um), so AVGN lands about 30 mV above AVGP,
+  above its no-signal level at any trimmed code, and AVGN's averager capacitor is cut to 15.1
+  um square so that both nodes carry 1.47 pF (AC at tt) and settle alike. V(AVGN) - V(AVGP)
+  now settles from above at every release (release rows, CI run I on 48f3ea8). A first sizing
+  at about 55 mV cost 80 ns of wake at ss_cold (100 Mb/s, 200 mVppd: 236 against 157 ns,
+  scratch decks), so the kick difference was cut.
+- Cost: the comparator now starts the wake from its preset, not from the balance point it used
+  to drift to. The wake at 100 Mb/s and 200 mVppd (PD released as the burst starts, trimmed
+  code) takes 215 ns at ss_cold, 161 ns at tt and 154 ns at ff_hot (release bench,
+  wake_100m_ns, CI run I), against 157 and 156 ns at ss_cold and tt before the repair (a
+  scratch deck of the same stimulus on the design of commit 859ca47, not kept). The
+  comparator's speed is the hysteresis work's.
+
 ## Wake bench counted a glitch (okalinksense/measure.py)
 - Seen: CI run D (002ca74) printed wake assert_ns = 162.9 at ss_cold, but its waveform (plotted
   for the datasheet) shows SD high for about 10 ns at 263 ns and low for the rest of the burst.
@@ -597,6 +630,17 @@ trip points. The DAC bench reads the codes awake at DC, then releases PD at 200 
 is the last time the current is more than 2 % from its final value, and a code still off at
 the end reads 1000 ns. Gear integration is used because the trapezoidal rule rings in the
 source's current.
+
+### Release bench
+The part is trimmed, then one transient runs: PD falls at 100 ns from power-down at the
+operating point and 1 us of no signal follows; then, three times, a 200 mVppd 1010 burst at
+100 Mb/s for 1 us (SD must be high at its end), PD high for 0.5, 2 and then 10 us, and a
+release followed by 1 us of no signal. For each release SD's largest value is read over the
+1 us, and V(AVGN) - V(AVGP) from the comparator's release (PRESET falling through half the
+supply) to the end of the 1 us. trip_mv is V(AVGN) - V(AVGP) when SD rises on the threshold
+bench's slow rising ramp at the same code, so it includes the comparator's delay on that ramp.
+The cycles' PD pulses come from a PWL source in series with the common PD source, at 0 V while
+another program runs. wake_100m_ns is the wake bench's measure with a 100 Mb/s burst.
 
 ### Headroom bench
 The inputs sit 100 mV either side of VDD/4, and only the winning cells' devices are read,

@@ -1,8 +1,9 @@
 # Runs outside CI
 
-These runs are made by hand with the make targets below, on the design of commit 7448353
-(the one CI's run A judged) with the drawn core extracted in the whole macro, as in the
-sign-off configuration. Each entry gives what the run printed, failures included.
+These runs are made by hand with the make targets below, with the drawn core extracted in the
+whole macro, as in the sign-off configuration. The crossings and the ramp-halving run ran on
+the design of commit 7448353 (the one CI's run A judged); the other entries name their own.
+Each entry gives what the run printed, failures included.
 
 ## Crossings (`make crossings`)
 
@@ -36,6 +37,19 @@ reads SD for 1 us. On commit 002ca74 (comparator offset, old DAC step) one seed 
 at code 31. With the DAC step 13 % larger (the working tree after 1fcd352, extracted core) all
 20 trim at codes 5 to 27, SD stays at most 27.9 uV against the 0.18 V row, and the margin of
 V(AVGN) - V(AVGP) over the comparator's upper trip is 7.9 to 18.2 mV. Met on every seed.
+
+## Releases after bursts over the seeds (`make release-seeds`)
+
+The release bench at tt over 20 mismatch seeds (`--samples 20 --seed 1`), on the working tree
+that became commit 48f3ea8 (before the bench printed wake_100m_ns). Each seed is trimmed at
+27 C and 1.8 V (codes 4 to 26), then PD is released from power-down at the operating point
+and after three 200 mVppd bursts at 100 Mb/s followed by 0.5, 2 and 10 us of power-down, each
+release followed by 1 us of no signal. SD stays at most 20.8 uV against the 0.16 V row. The
+least V(AVGN) - V(AVGP) after the comparator's release is 8.06 to 17.23 mV, and it stays 10.7
+to 16.6 mV above its value when SD rises on the slow threshold ramp (row: at least 5 mV). Met
+on every seed. The largest dip below the value 1 us after a release is 0.61 mV (sample
+10016), on the first release from the operating point, where the V-to-I side creeps up over
+about 600 ns; after the bursts it is at most 0.14 mV.
 
 ## Slow ramp rate halved (`make ramp-halving`)
 
