@@ -25,6 +25,9 @@ RAMP_FAST_NS = 200.0
 RAMP_SLOW_PER_US = 10.0 / 60.0
 RAMP_LOW, RAMP_HIGH, RAMP_END = 0.6, 1.3, 0.25
 SETTLE = 150e-9                         # a crossing read >= 4.5 tau after a fast leg
+# static benches: a fifth of the threshold ramp's rate, slow only near the trips
+STATIC_SLOW_PER_US = RAMP_SLOW_PER_US / 5
+STATIC_LEGS = (0.8, 1.15, 0.95, 0.45)   # fast to, slow up to, fast down to, slow down to
 WAKE_MVPPD, WAKE_SPAN = 200.0, 1000e-9  # burst from PD falling, simulated 1 us
 OFF = 1.0                               # s: program delay that keeps it off
 DRAW_TOL = 1e-5                         # V: operating-point noise; a new draw moves mV
@@ -33,7 +36,8 @@ QUIET_SPAN = 1000e-9                    # no-signal window after PD falls (quiet
 RELEASE_SPAN = 1000e-9                  # no signal after each release
 RELEASE_BURST = 1000e-9                 # 200 mVppd 1010 at 100 Mb/s
 RELEASE_HOLDS = (0.5e-6, 2e-6, 10e-6)   # PD high after each burst
-BENCHES = ("threshold", "threshold_halved", "rate", "wake", "quiet", "release", "model")
+BENCHES = ("threshold", "threshold_halved", "static", "static_halved", "rate", "wake", "quiet", "release",
+           "model")
 SAVED = ["v(sd)", "v(pd)", "v(ibias)", "v(xdut.avgp)", "v(xdut.avgn)", "v(xdut.preset)"]
 
 
@@ -106,6 +110,14 @@ def ramp_envelope(rising_only, slow=RAMP_SLOW_PER_US):
     return stimulus.ramp(T_QUIET, 0.0, legs)
 
 
+def static_envelope(slow=STATIC_SLOW_PER_US):
+    """The static benches' ramp for E = 1, starting at T_QUIET."""
+    fast = RAMP_LOW / (RAMP_FAST_NS * 1e-3)
+    low, high, turn, end = STATIC_LEGS
+    return stimulus.ramp(T_QUIET, 0.0, [(low, fast, False), (high, slow, True),
+                                        (turn, fast, False), (end, slow, True)])
+
+
 class Program:
     """One input waveform: INP's deviation from the common mode (INN's is its negative)."""
 
@@ -157,6 +169,14 @@ def programs_for(name):
         env = ramp_envelope(rising_only=True)
         t, p, _ = stimulus.pattern(RATE_FAST, T_QUIET, env.end, env, vcm=0.0)
         progs.append(Program("fast", t, p, env, env.end, gain=True))
+    if name in ("static", "static_halved"):
+        rates = [("slowramp", STATIC_SLOW_PER_US)]
+        if name == "static_halved":
+            rates.append(("halframp", STATIC_SLOW_PER_US / 2))
+        for label, rate in rates:
+            env = static_envelope(rate)
+            t, p, _ = stimulus.pattern(RATE_SLOW, T_QUIET, env.end, env, vcm=0.0)
+            progs.append(Program(label, t, p, env, env.end, gain=True))
     if name == "release":
         env, pd, stop = release_schedule()
         t, p, _ = stimulus.pattern(RATE_SLOW, env.slow[0][0], env.slow[-1][1], env, vcm=0.0)
@@ -316,7 +336,7 @@ class Bench:
                                                     > measure.first_crossing(t, sd, vdd / 2, "rise",
                                                                              after=T_QUIET, name="SD")):
                     raise BenchError(f"{label}: SD asserted at {found:.1f} mVppd and did not deassert "
-                                     f"down to {RAMP_END * gain:.1f} mVppd (code {code})") from None
+                                     f"down to {env.amps[-1] * gain:.1f} mVppd (code {code})") from None
                 else:
                     raise BenchError(f"{label}: {error}") from None
                 info(f"{label}: {error}; ramp re-centred on {gain:.1f} mVppd")
@@ -475,6 +495,19 @@ def main(argv=None):
                                  f"(code {code})")
             bench.check_draw()
             out = [("code", code), ("sd_quiet_max_v", sd_max), ("quiet_margin_mv", margin * 1e3)]
+        elif name == "static":
+            assert_mv, deassert_mv = bench.threshold(code, "slowramp", vdd, temp, False, "static")
+            bench.check_draw()
+            out = [("code", code), ("assert_mvppd", assert_mv), ("deassert_mvppd", deassert_mv),
+                   ("hysteresis_db", measure.hysteresis_db(assert_mv, deassert_mv))]
+        elif name == "static_halved":
+            assert_mv, deassert_mv = bench.threshold(code, "slowramp", vdd, temp, False, "static")
+            assert_h, deassert_h = bench.threshold(code, "halframp", vdd, temp, False, "static_halved")
+            bench.check_draw()
+            out = [("code", code), ("assert_mvppd", assert_mv), ("deassert_mvppd", deassert_mv),
+                   ("assert_halved_mvppd", assert_h), ("deassert_halved_mvppd", deassert_h),
+                   ("assert_shift_pct", (assert_h - assert_mv) / assert_mv * 100),
+                   ("deassert_shift_pct", (deassert_h - deassert_mv) / deassert_mv * 100)]
         elif name == "release":
             found = bench.release(code, vdd, temp)
             trip = bench.upper_trip(code, vdd, temp)

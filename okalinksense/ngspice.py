@@ -143,7 +143,7 @@ class Session:
             raw.unlink()
         self.command("save " + " ".join(vectors))
         limit = f" 0 {max_step:.6g}" if max_step else ""
-        self.command(f"tran {step:.6g} {stop:.6g}{limit}")
+        self.command(f"tran {step:.6g} {stop:.12g}{limit}")
         self.command(f"write {raw} " + " ".join(vectors))
         data = measure.read_raw(raw)
         end = data["time"][-1]

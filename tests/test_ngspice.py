@@ -41,6 +41,9 @@ def session_run(seed, temp, folder):
     read("hot")
     session.alterparam(iscale=1.0)
     read("reset")
+    # a stop time that six digits do not hold
+    data = session.tran(1.0000049e-9, VECTORS, "06_odd_stop.raw")
+    out["odd_end"] = float(data["time"][-1])
     print(json.dumps(out))
 
 
@@ -72,6 +75,10 @@ def test_one_draw_through_alterparam_and_reset(runs):
     # the reset applied the doubled current
     assert r["scaled"]["v(g2)"] - r["start"]["v(g2)"] > 0.02
     assert r["scaled"]["v(g1)"] == pytest.approx(r["start"]["v(g1)"], abs=1e-6)
+
+
+def test_stop_time_kept_to_twelve_digits(runs):
+    assert runs["seed1"]["odd_end"] == pytest.approx(1.0000049e-9, rel=1e-9)
 
 
 def test_another_seed_is_another_draw(runs):
