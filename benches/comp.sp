@@ -1,6 +1,6 @@
 okl_comp block bench: trip points, window, offset, input range, delay, wake and current
 
-.param vcm=0.35 preset=0.015 dwake=-0.015 vstep=0.02 dlo=-0.02 dhi=0.02
+.param vcm=0.35 preset=0.015 dwake=-0.015 vstep=0.02 dlo=-0.02 dhi=0.02 tri=8u
 
 Vdd vdd 0 {vdd}
 * separate supply for the comparator's current
@@ -15,13 +15,13 @@ Vpd pdsrc 0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
 Rpd pdsrc pd 1k
 
 * averager stand-ins
-* preset, wake level, step at 1.3 us, then a 5 mV/us triangle
+* preset, wake level, step at 1.3 us, then a 5 mV/us triangle (tri: its half period)
 Vsp sp 0 PWL(0 {vcm-preset/2} 300n {vcm-preset/2} 300.1n {vcm+dwake/2} 1.3u {vcm+dwake/2}
 + 1.3001u {vcm+vstep/2} 1.8u {vcm+vstep/2} 1.8001u {vcm+dlo/2} 2.3u {vcm+dlo/2}
-+ 10.3u {vcm+dhi/2} 18.3u {vcm+dlo/2})
++ {2.3u+tri} {vcm+dhi/2} {2.3u+2*tri} {vcm+dlo/2})
 Vsn sn 0 PWL(0 {vcm+preset/2} 300n {vcm+preset/2} 300.1n {vcm-dwake/2} 1.3u {vcm-dwake/2}
 + 1.3001u {vcm-vstep/2} 1.8u {vcm-vstep/2} 1.8001u {vcm-dlo/2} 2.3u {vcm-dlo/2}
-+ 10.3u {vcm-dhi/2} 18.3u {vcm-dlo/2})
++ {2.3u+tri} {vcm-dhi/2} {2.3u+2*tri} {vcm-dlo/2})
 Rp sp avgp 33.4k
 Cp avgp vss 0.9p
 Rn sn avgn 33.4k
@@ -114,6 +114,7 @@ if trip_up_mv < 1e29
     let centre_mv = 0.5*(trip_up_mv + trip_dn_mv)
     echo "window_mv = $&window_mv"
     echo "centre_mv = $&centre_mv"
+    set s_window = "$&window_mv"
   end
 end
 
@@ -206,6 +207,44 @@ foreach cm 0.2 0.5
           echo "window_cm_high_mv = $&wcm"
           echo "centre_cm_high_mv = $&ccm"
         end
+      end
+    end
+  end
+end
+
+* static trips on a triangle at 0.25 mV/us
+alterparam vcm = 0.35
+alterparam tri = 160u
+reset
+tran 5n 322.3u 0 20n
+let vh5 = 0.5*v(vdd)[0]
+let vd5 = v(avgp) - v(avgn)
+let s0 = 1e30
+let t1 = 1e30
+let t2 = 1e30
+meas tran s0 find v(sd) at=2.3u
+if s0 < vh5
+  meas tran t1 when v(sd)=$&vh5 rise=1 from=2.3u to=322.3u
+  if t1 < 1e29
+    meas tran t2 when v(sd)=$&vh5 fall=1 from=$&t1 to=322.3u
+  end
+end
+if t2 < 1e29
+  let u1 = 1e30
+  let u2 = 1e30
+  meas tran u1 find vd5 at=$&t1
+  meas tran u2 find vd5 at=$&t2
+  if u1 < 1e29
+    if u2 < 1e29
+      let static_up_mv = u1*1e3
+      let static_dn_mv = u2*1e3
+      let static_window_mv = static_up_mv - static_dn_mv
+      echo "static_up_mv = $&static_up_mv"
+      echo "static_dn_mv = $&static_dn_mv"
+      echo "static_window_mv = $&static_window_mv"
+      if $?s_window
+        let static_fraction = static_window_mv/$s_window
+        echo "static_fraction = $&static_fraction"
       end
     end
   end

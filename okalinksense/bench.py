@@ -25,9 +25,9 @@ RAMP_FAST_NS = 200.0
 RAMP_SLOW_PER_US = 10.0 / 60.0
 RAMP_LOW, RAMP_HIGH, RAMP_END = 0.6, 1.3, 0.25
 SETTLE = 150e-9                         # a crossing read >= 4.5 tau after a fast leg
-# static benches: a fifth of the threshold ramp's rate, slow only near the trips
-STATIC_SLOW_PER_US = RAMP_SLOW_PER_US / 5
-STATIC_LEGS = (0.8, 1.15, 0.95, 0.45)   # fast to, slow up to, fast down to, slow down to
+# static benches: a tenth of the threshold ramp's rate, slow only near the trips
+STATIC_SLOW_PER_US = RAMP_SLOW_PER_US / 10
+STATIC_LEGS = (0.85, 1.05, 0.85, 0.6)   # fast to, slow up to, fast down to, slow down to
 WAKE_MVPPD, WAKE_SPAN = 200.0, 1000e-9  # burst from PD falling, simulated 1 us
 OFF = 1.0                               # s: program delay that keeps it off
 DRAW_TOL = 1e-5                         # V: operating-point noise; a new draw moves mV

@@ -141,3 +141,16 @@ def test_release_program_and_pd_chain():
     assert re.search(r"(?m)^Vpd pd_0 0 PWL\(", deck)
     assert re.search(r"(?m)^Vpd_cycles pd_s pd_0 PWL\(.*\) td=\{d_cycles\}$", deck)
     assert "Rpd pd_s pd 1k" in deck
+
+
+def test_static_ramps_are_slow_and_halved():
+    full = bench.programs_for("static")[1]
+    half = bench.programs_for("static_halved")[2]
+    assert full.name == "slowramp" and half.name == "halframp" and full.gain and half.gain
+    (a0, a1), (b0, b1) = full.envelope.slow
+    # a tenth of the threshold ramp's rate: 1 mVppd/us at 60 mVppd
+    assert (full.envelope(a1) - full.envelope(a0)) * 60 / ((a1 - a0) * 1e6) == pytest.approx(1.0)
+    assert full.envelope(a0) < 0.9 < 1.0 < full.envelope(a1)
+    assert full.envelope(b1) < 0.7 < full.envelope(b0)
+    (h0, h1), _ = half.envelope.slow
+    assert (h1 - h0) == pytest.approx(2 * (a1 - a0))
