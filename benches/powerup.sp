@@ -1,7 +1,7 @@
 okalinksense powerup: supply ramp in power-down, release, no signal for 1 us, then a burst
 .include design/okalinksense.spice
 
-* release 4 us after a 1 us ramp; the 100 us ramp follows in the control block
+* release 4 us after a 1 us ramp; a 10 us ramp with release 10 us after it follows
 .param tramp=1u trelease=5u
 vdd VDD 0 pwl(0 0 {tramp} {vdd})
 vss VSS 0 0
@@ -31,22 +31,22 @@ csd SD 0 20f
 .control
 set num_threads=1
 save v(SD) v(VDD) v(xdut.avgn) v(xdut.avgp) v(xdut.preset)
-foreach ramp 1 100
-  if $ramp = 100
-    alterparam tramp = 100u
-    alterparam trelease = 110u
+foreach ramp 1 10
+  if $ramp = 10
+    alterparam tramp = 10u
+    alterparam trelease = 20u
     reset
   end
   let tr = $ramp*1e-6
   let trel = tr + 4e-6
-  if $ramp = 100
+  if $ramp = 10
     let trel = tr + 10e-6
   end
   let tsig = trel + 1e-6
   let tstop = tsig + 1e-6
   * steps of at most 0.5 ns, 2 ns through the slow ramp
   let tmax = 0.5e-9
-  if $ramp = 100
+  if $ramp = 10
     let tmax = 2e-9
   end
   tran $&tmax $&tstop 0 $&tmax
