@@ -40,14 +40,14 @@ def model(run, corner):
     return Model.load(path)
 
 
-def held(run, corner):
-    figures = printed(run / "spec/threshold" / corner / "command.log")
+def held(run, corner, bench="threshold"):
+    figures = printed(run / "spec" / bench / corner / "command.log")
     return int(figures["code"]), figures["assert_mvppd"], figures["deassert_mvppd"]
 
 
-def seeds(run):
+def seeds(run, bench="threshold"):
     points = []
-    for folder in sorted((run / "spec/threshold").glob("tt_sample_*")):
+    for folder in sorted((run / "spec" / bench).glob("tt_sample_*")):
         figures = printed(folder / "command.log")
         points.append((figures["assert_mvppd"], figures["deassert_mvppd"]))
     if not points:
@@ -119,13 +119,16 @@ def threshold_against_rate(run):
 def corners(run):
     fig, ax, path = figure("corners", "Assert and deassert, held code and trimmed seeds",
                            "", "amplitude (mVppd)")
-    for x, corner in enumerate(CORNERS):
-        _, a, d = held(run, corner)
-        ax.plot([x], [a], "o", color="tab:blue", label="assert" if x == 0 else None)
-        ax.plot([x], [d], "s", color="tab:orange", label="deassert" if x == 0 else None)
-    points = seeds(run)
-    ax.plot([3] * len(points), [p[0] for p in points], "o", color="tab:blue", alpha=0.5)
-    ax.plot([3] * len(points), [p[1] for p in points], "s", color="tab:orange", alpha=0.5)
+    # filled: threshold ramp; open, set right: static ramp
+    for bench, dx, fill in (("threshold", -0.1, None), ("static", 0.1, "none")):
+        tag = "" if bench == "threshold" else ", static"
+        for x, corner in enumerate(CORNERS):
+            _, a, d = held(run, corner, bench)
+            ax.plot([x + dx], [a], "o", color="tab:blue", mfc=fill, label=f"assert{tag}" if x == 0 else None)
+            ax.plot([x + dx], [d], "s", color="tab:orange", mfc=fill, label=f"deassert{tag}" if x == 0 else None)
+        points = seeds(run, bench)
+        ax.plot([3 + dx] * len(points), [p[0] for p in points], "o", color="tab:blue", mfc=fill, alpha=0.5)
+        ax.plot([3 + dx] * len(points), [p[1] for p in points], "s", color="tab:orange", mfc=fill, alpha=0.5)
     ax.set_xticks(range(4), list(CORNERS) + [f"tt, {len(points)} seeds"])
     ax.axhspan(51, 69, color="tab:blue", alpha=0.08, label="trimmed assert limits")
     save(fig, ax, path)

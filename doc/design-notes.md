@@ -481,7 +481,7 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
   to +0.49 mV at ff_hot (dcsign bench, run E). Sample 18 keeps exactly two codes below it, so the
   spread still decides the range; the core's offset is the largest share (offset budget).
 
-## Lowest codes below the no-signal level (okl_comp, okl_bias, open)
+## Lowest codes below the no-signal level (okl_comp, okl_bias)
 - Seen: in the model work, the comparator's trip points fitted against the triangle's slope
   (3.7, 1.85, 0.93 and 0.46 mV/us at tt) move as slope^(2/3), and extrapolate to a static
   upper trip of about -1.96 mV and a static window of about 1.4 mV, against +0.31 and 6.2 mV
@@ -495,10 +495,11 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
   that centres the trim range, the static upper trip lies above V(AVGP) - V(AVGN) at the
   lowest codes. The dc_sign_code0 row still holds, since it reads the sign of
   V(AVGN) - V(AVGP) and not the trip.
-- Open: only parts whose offset works against the assert land at the lowest codes, and the
-  trim's no-signal check would stop on such a code. Trimmed parts keep 7.9 to 18.2 mV of
-  margin (make wake-seeds). A comparator with more static hysteresis, or a smaller offset
-  spread, would free the lowest codes again (signoff/pending, dac_code0).
+- Changed: with the comparator of 'Hysteresis mostly comparator delay' the static upper trip
+  lies above the no-signal level at code 0, and SD stayed low for 20 us with no signal at code
+  0 at tt, ss_cold and ff_hot (a scratch deck of the whole macro on the design of 9586e28, not
+  kept as a bench). Code 0 asserts at about 9, 11 and 7 mVppd (model, run K), below the plan's
+  22 mVppd (signoff/pending, dac_code0).
 
 ## V-to-I gain over the corners (okl_vtoi)
 - Seen: vtoi bench (DC, code 16, schematic blocks, CI run E): 0.879 tt, 0.998 ss_cold, 0.750 ff_hot. RL and Rs are the
@@ -541,7 +542,52 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
   code) takes 215 ns at ss_cold, 161 ns at tt and 154 ns at ff_hot (release bench,
   wake_100m_ns, CI run I), against 157 and 156 ns at ss_cold and tt before the repair (a
   scratch deck of the same stimulus on the design of commit 859ca47, not kept). The
-  comparator's speed is the hysteresis work's.
+  static comparator that followed adds more ('Hysteresis mostly comparator delay').
+
+## Hysteresis mostly comparator delay (okl_comp)
+- Seen: static bench (held code, ramp at 2 mVppd/us, design of commit c8fa0e7): hysteresis
+  1.40 dB tt, 1.11 dB ss_cold, 1.45 dB ff_hot; over 20 seeds 0.68 to 2.14 dB, 12 of them below
+  1.5 dB; halving that ramp moved the assert by -1.54 % and the deassert by +1.76 %
+  (static_halved, tt). On a 0.2 mV/us triangle the comparator alone showed a window of 1.9 mV
+  at tt (scratch decks of okl_comp and okl_bias).
+- Cause: the cross-coupled loads (ratio 1.045, W=8 L=2) work near a threshold of 1 V, so the
+  off side of the latch rests about 1 V from the on side (0.60 against 1.65 V at tt) and must
+  slide that far, driven only by the first stage's small imbalance, before the latch turns.
+  Most of the window read on the threshold ramp was that delay.
+- Fix: the pair's sources carry 3.5 kohm each (about the pair's 1/gm); the first stage's diode
+  loads are copied at twice the current and offset currents from VBP take about 0.8 of the
+  copies, so the latch keeps about 3 uA; the cross-coupled loads are W=32 L=0.5 at a ratio of
+  1.35, with short-channel clamps that hold the off side about 0.5 V from the on side; the
+  AVGN-side input device is 2.5 % wider (was 5 %). On a 0.2 mV/us triangle the window is 4.0
+  mV at tt, 3.7 mV at -40 C and 4.0 mV at 85 C (common mode 0.3 V, scratch decks), and its
+  size follows the latch current times the source resistance rather than the pair's n UT.
+- Attempts on the way (scratch decks of okl_comp alone, 3.5 mV/us triangle for the delay added
+  to each trip, 0.2 mV/us for the static window): ratio 1.2 with the loads unchanged gave 5.5
+  mV static but 2.2 mV of delay a trip; copies at twice the current, 1.65 mV; the clamps, 1.26
+  mV; loads at L=0.5, 0.8 to 1.3 mV. Loads of 4 um^2 were the fastest but gave an offset sigma
+  of 1.7 mV and windows from 1.7 to 6.2 mV over 16 seeds, so the loads are 16 um^2. Offset
+  currents at L=2 lost the window's temperature tracking (2.9 mV at -40 C, 4.9 mV at 85 C); at
+  L=3 they tracked but loaded VBP with 540 um^2 of gate, and VBP settled in 29 ns instead of
+  12. In scratch decks of the macro at code 13 and tt, the wake with a 200 mVppd burst at 100
+  Mb/s took 244 ns with those, 237 ns with the offset currents at L=2.5, 233 ns with the
+  preset below, and 212 ns with the diode loads at W=6 L=6 instead of W=8 L=8: the first
+  stage's start-up after the release is most of it. A preset that pulled q to VDD left the
+  latch far from its operating point; the preset now pulls 5 uA from p through a VBN copy,
+  which keeps the latch at its deasserted operating point.
+- The static ramp had to become slower: at 2 mVppd/us the new comparator still moved
+  -1.02/+1.28 % on halving (static_halved, tt, working tree), at 1 mVppd/us -0.63/+0.80 % (CI
+  run J on c241292). In run J the window was sized for about 4.4 mV and the threshold ramp
+  read 3.67 dB at tt, over the 2.4-3.6 dB band, so the offset currents were widened to W=75
+  (about 4 mV).
+- Cost: the comparator draws 55 uA at tt instead of 37 (supply 774 against 756 uA, CI runs K
+  on 9586e28 and I). The wake with a 200 mVppd burst at 100 Mb/s takes 226 ns at tt, 254 ns at
+  ss_cold and 219 ns at ff_hot, against 161, 215 and 154 ns (release bench, runs K and I). On
+  the threshold ramp the comparator still adds 3 to 4 mVppd to the assert and takes about 4
+  mVppd from the deassert: its static window is 0.42 to 0.60 of the one on a 5 mV/us triangle
+  (comp bench, 20 seeds, run K), against the plan's 0.85, and halving the threshold ramp moves
+  the assert by -3.2 % and the deassert by +4.7 % at tt (make ramp-halving, design of
+  9586e28). CI's spec check took 2141 s in run K against 1504 s in run I, most of the
+  difference being the static bench's 23 runs.
 
 ## Wake bench counted a glitch (okalinksense/measure.py)
 - Seen: CI run D (002ca74) printed wake assert_ns = 162.9 at ss_cold, but its waveform (plotted
@@ -630,6 +676,15 @@ trip points. The DAC bench reads the codes awake at DC, then releases PD at 200 
 is the last time the current is more than 2 % from its final value, and a code still off at
 the end reads 1000 ns. Gear integration is used because the trapezoidal rule rings in the
 source's current.
+
+### Static benches
+The static bench trims the part and reads the held code's thresholds as the threshold bench
+does, on a ramp at a tenth of its rate (1 mVppd/us at 60 mVppd) that is slow only from 0.85 to
+1.05 of the expected threshold going up and from 0.85 to 0.6 going down, so that a run stays
+near the threshold bench's length. static_halved reads the same ramp and one at half its rate
+in one session and prints the shift of each threshold. The comp bench's static trips come
+from a triangle at 0.25 mV/us after its other runs, and static_fraction is that window over
+the one on its 5 mV/us triangle.
 
 ### Release bench
 The part is trimmed, then one transient runs: PD falls at 100 ns from power-down at the

@@ -1,8 +1,8 @@
 # Runs outside CI
 
 These runs are made by hand with the make targets below, with the drawn core extracted in the
-whole macro, as in the sign-off configuration. The crossings and the ramp-halving run ran on
-the design of commit 7448353 (the one CI's run A judged); the other entries name their own.
+whole macro, as in the sign-off configuration. The crossings ran on the design of commit
+7448353 (the one CI's run A judged); the other entries name their own.
 Each entry gives what the run printed, failures included.
 
 ## Crossings (`make crossings`)
@@ -40,31 +40,47 @@ V(AVGN) - V(AVGP) over the comparator's upper trip is 7.9 to 18.2 mV. Met on eve
 
 ## Releases after bursts over the seeds (`make release-seeds`)
 
-The release bench at tt over 20 mismatch seeds (`--samples 20 --seed 1`), on the working tree
-that became commit 48f3ea8 (before the bench printed wake_100m_ns). Each seed is trimmed at
-27 C and 1.8 V (codes 4 to 26), then PD is released from power-down at the operating point
-and after three 200 mVppd bursts at 100 Mb/s followed by 0.5, 2 and 10 us of power-down, each
-release followed by 1 us of no signal. SD stays at most 20.8 uV against the 0.16 V row. The
-least V(AVGN) - V(AVGP) after the comparator's release is 8.06 to 17.23 mV, and it stays 10.7
-to 16.6 mV above its value when SD rises on the slow threshold ramp (row: at least 5 mV). Met
-on every seed. The largest dip below the value 1 us after a release is 0.61 mV (sample
-10016), on the first release from the operating point, where the V-to-I side creeps up over
-about 600 ns; after the bursts it is at most 0.14 mV.
+The release bench at tt over 20 mismatch seeds (`--samples 20 --seed 1`), on the design of
+commit 9586e28. Each seed is trimmed at 27 C and 1.8 V (codes 3 to 23), then PD is released
+from power-down at the operating point and after three 200 mVppd bursts at 100 Mb/s followed
+by 0.5, 2 and 10 us of power-down, each release followed by 1 us of no signal. SD stays at most
+22.5 uV against the 0.16 V row. The least V(AVGN) - V(AVGP) after the comparator's release is
+7.37 to 15.89 mV, and it stays 11.3 to 18.3 mV above its value when SD rises on the slow
+threshold ramp (row: at least 5 mV). Met on every seed. The largest dip below the value 1 us
+after a release is 0.63 mV, on the first release from the operating point, where the V-to-I
+side creeps up over about 600 ns; after the bursts it is at most 0.15 mV. The wake with a
+200 mVppd burst at 100 Mb/s takes 195 to 294 ns over the seeds. On the design of commit
+48f3ea8 (before the static comparator) the same run gave codes 4 to 26, SD at most 20.8 uV,
+least V(AVGN) - V(AVGP) 8.06 to 17.23 mV and margins of 10.7 to 16.6 mV.
 
 ## Slow ramp rate halved (`make ramp-halving`)
 
-The threshold bench at tt, nominal devices, with the slow ramp at its normal rate and at half
-of it. Both trim to code 14. Normal rate: assert 58.00 mVppd, deassert 41.93 mVppd. Half rate:
-assert 55.66 mVppd (-4.0 %), deassert 44.25 mVppd (+5.5 %). The aim of a shift below 1 % is
-missed. The cause is the comparator's delay at small overdrive: in the model work its trip
-points on a triangle at 3.7, 1.85, 0.93 and 0.46 mV/us moved as the slope to the power 2/3
-(tt), so most of the window on a ramp is delay, and a slower ramp reads both trips nearer the
-static ones (doc/design-notes.md, 'Lowest codes below the no-signal level').
+The threshold bench at tt, nominal devices, with the slow ramp at its normal rate (10 mVppd/us
+at 60 mVppd) and at half of it, on the design of commit 9586e28. Both trim to code 13. Normal
+rate: assert 58.78 mVppd, deassert 39.57 mVppd. Half rate: assert 56.88 mVppd (-3.2 %),
+deassert 41.43 mVppd (+4.7 %). The aim of a shift below 1 % is missed on this ramp: the
+comparator still adds 3 to 4 mVppd of delay to each threshold at that rate. The static bench
+reads the thresholds on a ramp at a tenth of the rate, where halving moves them by -0.65 and
++0.80 % (CI run K, rows static_rate_assert and static_rate_deassert). On the design of commit
+7448353, before the comparator was made static, the same run gave -4.0 % and +5.5 %.
 
 ## Power-up (`make powerup`)
 
-VDD ramped from 0 to its corner value in 2 us with PD high, PD released at 6 us as a 200 mVppd
-1.25 Gb/s burst begins. SD stays low through the ramp and while PD is high: at most 31.4 mV at
-tt, 42.6 mV at ss_cold and 43.7 mV at ff_hot. It then does not assert on the burst within the
-1 us simulated after the release at any of the three corners, so the 300 ns aim is missed: this is the same cause as the
-function and wake rows with the extracted core (signoff/pending).
+VDD ramped from 0 to its corner value with PD high, PD released with no input, SD read for
+1 us, then a 200 mVppd burst at 1.25 Gb/s, on the design of commit 9586e28. Two cases: a 1 us
+ramp with the release 4 us after it, and a 10 us ramp with the release 10 us after it.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SD during the ramp and the wait, 1 us ramp | 33.3 mV | 46.7 mV | 37.2 mV |
+| SD in the 1 us after the release, 1 us ramp | 21 uV | 1 uV | 80 uV |
+| least V(AVGN) - V(AVGP) after the preset lets go, against its value 1 us after the release, 1 us ramp | 18.93 / 18.93 mV | 23.21 / 23.21 mV | 15.06 / 15.10 mV |
+| SD during the ramp and the wait, 10 us ramp | 25.6 mV | 40.0 mV | 87.3 mV |
+| SD in the 1 us after the release, 10 us ramp | 15 uV | 3 uV | 86 uV |
+| least V(AVGN) - V(AVGP), against its value 1 us after the release, 10 us ramp | 18.70 / 18.73 mV | 22.70 / 22.73 mV | 14.81 / 14.94 mV |
+
+SD stays low through every ramp, wait and release, and V(AVGN) - V(AVGP) settles from above.
+SD does not assert on the 1.25 Gb/s burst within the 1 us simulated after it, the same cause
+as the function and wake rows with the extracted core (signoff/pending). An earlier 100 us
+ramp case did not finish within 60 minutes of ngspice at 2 ns steps and was replaced by the
+10 us ramp.
