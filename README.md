@@ -70,8 +70,8 @@ that rate.
 | supply_active | at most 1000 uA | 774.2 uA | tt | extracted core | met |
 | supply_powerdown | at most 2 uA | 1.31 uA | tt | extracted core | met |
 | function_typical, function | at most 1000 ns | no assert on the 200 mVppd 1.25 Gb/s burst | all three | extracted core | unmet, pending |
-| stability_max | at least 45 deg | 64.1-66.3 deg | all three | schematic copies, extracted loads | met |
-| stability_min | at least 45 deg | 62.0-77.9 deg | all three | schematic copies, extracted loads | met |
+| stability_max | at least 45 deg, tie and a 60 mV winner | 64.1-66.3 deg | all three | schematic copies, extracted loads | met |
+| stability_min | at least 45 deg, tie and a 60 mV winner | 62.0-77.9 deg | all three | schematic copies, extracted loads | met |
 | model_agreement | at most 10 % | 0.87 tt, 0.49 ss_cold, 0.89 ff_hot | all three | model against extracted core | met |
 | headroom (project) | at least 50 mV | -38.2 tt, -25.0 ss_cold, -458.1 ff_hot | all three | schematic core | unmet, pending |
 | dc_sign_code0 (project) | above 0 mV | 1.31 tt, 2.65 ss_cold, 0.49 ff_hot | all three | extracted core | met |
@@ -93,6 +93,12 @@ that rate.
 | release_dip (project) | at most 1 mV | 0.22 tt, 0.09 ss_cold, 0.25 ff_hot | all three | extracted core | met |
 | release_margin (project) | at least 5 mV | 17.5 tt, 18.1 ss_cold, 16.0 ff_hot | all three | extracted core | met |
 | okl_core: dead_zone_k | at least 0.9 | 0.856-0.886 | all three | extracted core alone | unmet, pending |
+
+The stability rows hold for the stability bench's 60 mV winner. With a winner of 100 to 200
+mV, which the input range allows, the min circuit's margin on the extracted core is below 45
+deg at tt and ss_cold (failing) and the max circuit's comes close to it (loop broken at OUT by
+double injection, a run outside the project's benches, not repeated here); every loop is
+stable and settles.
 
 The untrimmed threshold (code 16) over the 20 seeds runs from 38.4 to 99.9 mVppd, mean 63.6
 and sample sigma 14.9 mVppd, against the 8 mVppd aim. The okl_core configuration passes DRC (KLayout
@@ -222,7 +228,7 @@ status in doc/design_review.rst.
 | DR4 | DAC step and range against mismatch | `threshold` prints code and untrimmed_mvppd per corner and seed | printed (run K): tt code 13, untrimmed 67.5 mVppd; 20 of 20 seeds trimmed, codes 5-25 (the comparator's built-in offset and a 13 % larger step, design notes) |
 | DR5 | trim with hysteresis and memory | tests/test_trim.py (synthetic comparator: exact landing, swapped polarity, missing result, end of range, no reset lands wrong); one mismatch draw: tests/test_ngspice.py | tests pass (make test) |
 | DR6 | held-level stop and the coupling corner | `function` bench's held-level stop (deassert_held_ns) | not measured with the extracted core, which gives no assert (run K; pending under function) |
-| DR7 | power-up settling of VCM | `powerup` bench (`make powerup`, outside CI) | run on 9586e28 (doc/outside-runs.md): SD quiet through the ramp, the wait and 1 us after the release; no assert on the 1.25 Gb/s burst with the extracted core, pending |
+| DR7 | power-up settling of VCM | `powerup` bench (`make powerup`, outside CI); the datasheet asks PD high for 4 us after the supply ramp | run on 9586e28 (doc/outside-runs.md): SD quiet through the ramp, the wait and 1 us after the release; no assert on the 1.25 Gb/s burst with the extracted core, pending |
 | DR8 | rate budget, hand-over | `core` bench: core_bw_max_ghz, core_bw_min_ghz, handover_ps, rect_ratio_200, rect_ratio_60; `rate` bench | project rows on the core bench (run K); unmet with the extracted core, pending with rate_1g25 |
 | DR9 | loser recovery and current split | `supply` bench prints each block's share; loser clamps in okl_max and okl_min | run (run K): input 0.83, core 582, V-to-I 20, comparator 55, bias 89 uA idle at tt; loser clamps in place |
 | DR10 | held-code drift margin | `threshold` at every corner | held_code_threshold met at every corner with the extracted core (run K) |
