@@ -239,7 +239,7 @@ status in doc/design_review.rst.
 - design/: the circuits. benches/: ngspice decks. okalinksense/: measurements, the trim
   search and its command (trim.py, tester.py), the model (model.py) and its block
   characterisation (characterise.py), and the command benches
-  (`python3 -m okalinksense.bench threshold|threshold_halved|rate|wake|quiet|release|model`).
+  (`python3 -m okalinksense.bench threshold|threshold_halved|static|static_halved|rate|wake|quiet|release|model`).
 - tools/: bench wall times, the stability bench's probed copies (generated into
   benches/stability_cells.spice) and the datasheet's plots.
 - tests/: pytest tests of every measurement and of the trim; tests/cases/: inputs written by
