@@ -1,4 +1,5 @@
-"""Command benches threshold, threshold_halved, rate, wake, quiet, release and model."""
+"""Command benches threshold, threshold_halved, static, static_halved, held, rate, wake, quiet, release
+and model."""
 
 import math
 import os
@@ -27,7 +28,15 @@ RAMP_LOW, RAMP_HIGH, RAMP_END = 0.6, 1.3, 0.25
 SETTLE = 150e-9                         # a crossing read >= 4.5 tau after a fast leg
 # static benches: a tenth of the threshold ramp's rate, slow only near the trips
 STATIC_SLOW_PER_US = RAMP_SLOW_PER_US / 10
-STATIC_LEGS = (0.85, 1.05, 0.85, 0.6)   # fast to, slow up to, fast down to, slow down to
+STATIC_LEGS = (0.8, 1.05, 0.85, 0.6)    # fast to, slow up to, fast down to, slow down to
+# held bench: each level a run of its own, bracketed to HELD_RESOLUTION
+HELD_SPAN = 10e-6                       # each level held 10 us
+HELD_PRE = 1.5e-6                       # deassert runs first assert at HELD_PRE_FACTOR x the assert
+HELD_PRE_FACTOR = 1.4
+HELD_STEP = 1.0                         # mVppd, first steps out from the guess
+HELD_RESOLUTION = 0.25                  # mVppd
+HELD_RAMP_DELAY = (3.5, 4.0)            # mVppd the threshold ramp adds to the assert, takes from the deassert
+HELD_RUNS = 12                          # runs a threshold may take
 WAKE_MVPPD, WAKE_SPAN = 200.0, 1000e-9  # burst from PD falling, simulated 1 us
 OFF = 1.0                               # s: program delay that keeps it off
 DRAW_TOL = 1e-5                         # V: operating-point noise; a new draw moves mV
@@ -36,8 +45,8 @@ QUIET_SPAN = 1000e-9                    # no-signal window after PD falls (quiet
 RELEASE_SPAN = 1000e-9                  # no signal after each release
 RELEASE_BURST = 1000e-9                 # 200 mVppd 1010 at 100 Mb/s
 RELEASE_HOLDS = (0.5e-6, 2e-6, 10e-6)   # PD high after each burst
-BENCHES = ("threshold", "threshold_halved", "static", "static_halved", "rate", "wake", "quiet", "release",
-           "model")
+BENCHES = ("threshold", "threshold_halved", "static", "static_halved", "held", "rate", "wake", "quiet",
+           "release", "model")
 SAVED = ["v(sd)", "v(pd)", "v(ibias)", "v(xdut.avgp)", "v(xdut.avgn)", "v(xdut.preset)"]
 
 
@@ -121,15 +130,22 @@ def static_envelope(slow=STATIC_SLOW_PER_US):
 class Program:
     """One input waveform: INP's deviation from the common mode (INN's is its negative)."""
 
-    def __init__(self, name, times, dev, envelope, stop, gain=None, pd=None):
+    def __init__(self, name, times, dev, envelope, stop, gain=None, pd=None, pre_until=None):
         self.name, self.times, self.dev, self.envelope = name, times, dev, envelope
-        self.stop, self.gain, self.pd = stop, gain, pd
+        self.stop, self.gain, self.pd, self.pre_until = stop, gain, pd, pre_until
+
+    def gain_names(self, times):
+        """Each point's gain parameter: g_NAME_pre up to pre_until (the bit that ends there
+        included), g_NAME after."""
+        if self.pre_until is None:
+            return [f"g_{self.name}"] * len(times)
+        return [f"g_{self.name}_pre" if t <= self.pre_until + 1e-15 else f"g_{self.name}" for t in times]
 
     def lines(self, node_in_p, node_out_p, node_in_n, node_out_n):
         out = []
         for pin, a, b, sign in (("p", node_in_p, node_out_p, 1.0), ("n", node_in_n, node_out_n, -1.0)):
             if self.gain:
-                vals = [f"{{g_{self.name}*{sign * v:.10g}}}" for v in self.dev]
+                vals = [f"{{{g}*{sign * v:.10g}}}" for g, v in zip(self.gain_names(self.times), self.dev)]
             else:
                 vals = [f"{sign * v:.10g}" for v in self.dev]
             pairs = [f"{t:.12g} {v}" for t, v in zip(self.times, vals)]
@@ -177,6 +193,18 @@ def programs_for(name):
             env = static_envelope(rate)
             t, p, _ = stimulus.pattern(RATE_SLOW, T_QUIET, env.end, env, vcm=0.0)
             progs.append(Program(label, t, p, env, env.end, gain=True))
+    if name == "held":
+        env = ramp_envelope(rising_only=False)
+        t, p, _ = stimulus.pattern(RATE_SLOW, T_QUIET, env.end, env, vcm=0.0)
+        progs.append(Program("ramp", t, p, env, env.end, gain=True))
+        env = stimulus.constant(T_QUIET, 1.0, T_QUIET + HELD_SPAN)
+        t, p, _ = stimulus.pattern(RATE_SLOW, T_QUIET, env.end, env, vcm=0.0)
+        progs.append(Program("rise", t, p, env, env.end, gain=True))
+        # the pre level's bits are whole, so the pattern runs on through the step
+        step = T_QUIET + round(HELD_PRE * RATE_SLOW) / RATE_SLOW
+        env = stimulus.Envelope([(T_QUIET, 1.0), (step + HELD_SPAN, 1.0)], [(step, step + HELD_SPAN)])
+        t, p, _ = stimulus.pattern(RATE_SLOW, T_QUIET, env.end, env, vcm=0.0)
+        progs.append(Program("fall", t, p, env, env.end, gain=True, pre_until=step))
     if name == "release":
         env, pd, stop = release_schedule()
         t, p, _ = stimulus.pattern(RATE_SLOW, env.slow[0][0], env.slow[-1][1], env, vcm=0.0)
@@ -206,6 +234,8 @@ def deck_text(title, header_path, netlist_path, top_path, programs):
         f".include {top_path}",
         ".param " + " ".join(f"d_{p.name}={OFF:g}" for p in programs),
         ".param " + " ".join(f"g_{p.name}={TARGET_MVPPD:g}" for p in programs if p.gain) if any(p.gain for p in programs) else "",
+        ".param " + " ".join(f"g_{p.name}_pre={TARGET_MVPPD:g}" for p in programs if p.pre_until is not None)
+        if any(p.pre_until is not None for p in programs) else "",
         "* Supply, and IBIAS 10 uA from VDD into the pin (the bench's own reference).",
         "Vvdd vdd 0 {vdd}",
         "Ibias vdd ibias 10u",
@@ -261,25 +291,27 @@ class Bench:
         self.state = (TRIM_VDD, TRIM_TEMP)
         self.draw = None
 
-    def condition(self, program, vdd, temp, gain=None):
+    def condition(self, program, vdd, temp, gain=None, pre=None):
         """Switch to a program at a supply and temperature (alterparam + reset)."""
         params = {f"d_{p}": (0.0 if p == program else OFF) for p in self.programs}
         params["vdd"] = vdd
         if gain is not None:
             params[f"g_{program}"] = gain
+        if pre is not None:
+            params[f"g_{program}_pre"] = pre
         self.session.alterparam(**params)
         self.session.set_temperature(temp)
         self.active, self.state = program, (vdd, temp)
         if gain is not None:
             self.gains[program] = gain
 
-    def run(self, code, stop, label):
+    def run(self, code, stop, label, stop_when=None):
         vdd = self.state[0]
         for level, b in zip(trim.bits_of(code), range(4, -1, -1)):
             self.session.alter_dc(f"vtrim{b}", level * vdd)
         self.runs += 1
         raw = f"{self.runs:02d}_{label}.raw"
-        data = self.session.tran(stop, SAVED, raw, step=1e-10, max_step=1e-9)
+        data = self.session.tran(stop, SAVED, raw, step=1e-10, max_step=1e-9, stop_when=stop_when)
         self.session.command("destroy all")
         self.data = data
         first = data["v(ibias)"][0]
@@ -341,6 +373,63 @@ class Bench:
                     raise BenchError(f"{label}: {error}") from None
                 info(f"{label}: {error}; ramp re-centred on {gain:.1f} mVppd")
         raise BenchError(f"{label}: no threshold found in three ramps (last centre {gain:.1f} mVppd)")
+
+    # held levels
+    def held_level(self, code, program, level, vdd, temp, pre=None):
+        """One held level: True when SD has changed state by the end of the hold (asserted on
+        "rise", deasserted on "fall"), and when it last crossed."""
+        prog = self.programs[program]
+        t0 = prog.envelope.slow[0][0]
+        # the run ends once SD is well past its change
+        rule = f"> {0.9 * vdd:.6g}" if program == "rise" else f"< {0.1 * vdd:.6g}"
+        self.condition(program, vdd, temp, gain=level, pre=pre)
+        data = self.run(code, prog.stop, f"{program}_{level:.3f}", f"when time > {t0:.12g} when v(sd) {rule}")
+        t, sd = data["time"], data["v(sd)"]
+        if measure.max_between(t, sd, 0.0, T_QUIET, name="SD") >= vdd / 2:
+            raise BenchError(f"{program} at {level:.3f} mVppd: SD was high after the PD release with no signal")
+        if program == "fall" and measure.value_at(t, sd, t0, name="SD") < vdd / 2:
+            raise BenchError(f"fall: {pre:.2f} mVppd held {HELD_PRE * 1e6:g} us did not assert SD "
+                             f"(code {code})")
+        high = measure.value_at(t, sd, float(t[-1]), name="SD") > vdd / 2
+        changed = high if program == "rise" else not high
+        direction = "rise" if program == "rise" else "fall"
+        times = measure.crossings(t, sd, vdd / 2, direction, name="SD")
+        times = times[times > t0]
+        when = float(times[-1]) - t0 if changed and len(times) else None
+        return changed, when
+
+    def held_threshold(self, code, program, guess, vdd, temp, pre=None):
+        """(level that changes SD, level that does not), HELD_RESOLUTION apart or closer.
+        Changing levels lie above the threshold for "rise" and below it for "fall"."""
+        sign = 1.0 if program == "rise" else -1.0
+        found = {}
+        step, level = HELD_STEP, guess
+        while True:
+            if len(found) >= HELD_RUNS:
+                raise BenchError(f"{program}: no bracket of {HELD_RESOLUTION} mVppd in {HELD_RUNS} runs "
+                                 f"(levels {sorted(found)})")
+            if level <= 0:
+                raise BenchError(f"{program}: the search reached {level:.3f} mVppd")
+            changed, when = self.held_level(code, program, level, vdd, temp, pre)
+            found[level] = changed
+            info(f"{program} {level:.3f} mVppd held {HELD_SPAN * 1e6:g} us: SD "
+                 + ((("asserted" if program == "rise" else "deasserted") + f" {when * 1e6:.2f} us after the step")
+                    if changed else "unchanged"))
+            yes = [v for v, c in found.items() if c]
+            no = [v for v, c in found.items() if not c]
+            if yes and no:
+                near_yes = min(yes, key=lambda v: sign * v)
+                near_no = max(no, key=lambda v: sign * v)
+                if sign * (near_yes - near_no) <= 0:
+                    raise BenchError(f"{program}: SD changed at {near_yes:.3f} mVppd but not at "
+                                     f"{near_no:.3f}, which lies further past the threshold")
+                if abs(near_yes - near_no) <= HELD_RESOLUTION + 1e-9:
+                    return near_yes, near_no
+                level = 0.5 * (near_yes + near_no)
+            elif yes:
+                level, step = level - sign * step, 2 * step
+            else:
+                level, step = level + sign * step, 2 * step
 
     def wake(self, code, vdd, temp, program="burst"):
         self.condition(program, vdd, temp)
@@ -500,6 +589,20 @@ def main(argv=None):
             bench.check_draw()
             out = [("code", code), ("assert_mvppd", assert_mv), ("deassert_mvppd", deassert_mv),
                    ("hysteresis_db", measure.hysteresis_db(assert_mv, deassert_mv))]
+        elif name == "held":
+            ramp_assert, ramp_deassert = bench.threshold(code, "ramp", vdd, temp, False, "guess")
+            info(f"threshold ramp (10 mVppd/us at 60 mVppd): {ramp_assert:.2f} and {ramp_deassert:.2f} mVppd")
+            up_yes, up_no = bench.held_threshold(code, "rise", ramp_assert - HELD_RAMP_DELAY[0], vdd, temp)
+            pre = HELD_PRE_FACTOR * up_yes
+            down_yes, down_no = bench.held_threshold(code, "fall", ramp_deassert + HELD_RAMP_DELAY[1], vdd,
+                                                     temp, pre)
+            bench.check_draw()
+            assert_mv, deassert_mv = 0.5 * (up_yes + up_no), 0.5 * (down_yes + down_no)
+            out = [("code", code), ("assert_mvppd", assert_mv), ("deassert_mvppd", deassert_mv),
+                   ("hysteresis_db", measure.hysteresis_db(assert_mv, deassert_mv)),
+                   ("hysteresis_least_db", measure.hysteresis_db(up_no, down_no)),
+                   ("hysteresis_most_db", measure.hysteresis_db(up_yes, down_yes)),
+                   ("ramp_hysteresis_db", measure.hysteresis_db(ramp_assert, ramp_deassert))]
         elif name == "static_halved":
             assert_mv, deassert_mv = bench.threshold(code, "slowramp", vdd, temp, False, "static")
             assert_h, deassert_h = bench.threshold(code, "halframp", vdd, temp, False, "static_halved")

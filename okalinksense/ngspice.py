@@ -134,20 +134,29 @@ class Session:
     def alter_dc(self, source, value):
         self.command(f"alter {source} dc={value:.10g}")
 
-    def tran(self, stop, vectors, raw_name, step=1e-10, max_step=None):
-        """Run a transient and return `vectors` as written to raw_name and read back."""
+    def tran(self, stop, vectors, raw_name, step=1e-10, max_step=None, stop_when=None):
+        """Run a transient and return `vectors` as written to raw_name and read back. With
+        stop_when (the conditions of ngspice's stop command, "when time > 1e-6 when v(x) > 0.9")
+        the run may end where they are all met."""
         if not self.loaded:
             raise SimulationError("no deck loaded")
         raw = self.folder / raw_name
         if raw.exists():
             raw.unlink()
         self.command("save " + " ".join(vectors))
+        if stop_when:
+            self.command(f"stop {stop_when}")
         limit = f" 0 {max_step:.6g}" if max_step else ""
-        self.command(f"tran {step:.6g} {stop:.12g}{limit}")
+        try:
+            self.command(f"tran {step:.6g} {stop:.12g}{limit}")
+        finally:
+            if stop_when:
+                self.command("delete all")
         self.command(f"write {raw} " + " ".join(vectors))
         data = measure.read_raw(raw)
         end = data["time"][-1]
-        if abs(end - stop) > 1e-6 * stop + 1e-15:
+        early = stop_when and end < stop
+        if abs(end - stop) > 1e-6 * stop + 1e-15 and not early:
             raise SimulationError(f"transient stopped at {end:.6g} s, not {stop:.6g} s ({raw.name})")
         return data
 

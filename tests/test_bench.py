@@ -154,3 +154,50 @@ def test_static_ramps_are_slow_and_halved():
     assert full.envelope(b1) < 0.7 < full.envelope(b0)
     (h0, h1), _ = half.envelope.slow
     assert (h1 - h0) == pytest.approx(2 * (a1 - a0))
+
+
+def test_held_programs_hold_levels_and_step_from_the_pre_level():
+    progs = bench.programs_for("held")
+    assert [p.name for p in progs] == ["trim", "ramp", "rise", "fall"]
+    rise, fall = progs[2], progs[3]
+    assert rise.stop - bench.T_QUIET == pytest.approx(bench.HELD_SPAN)
+    (s0, s1), = fall.envelope.slow
+    assert s1 - s0 == pytest.approx(bench.HELD_SPAN) and s0 - bench.T_QUIET == pytest.approx(bench.HELD_PRE)
+    names = fall.gain_names(fall.times)
+    # the bit that ends at the step is the pre level's, the next one the held level's
+    k = min(range(len(fall.times)), key=lambda i: abs(fall.times[i] - s0))
+    assert names[k] == "g_fall_pre" and names[k + 1] == "g_fall"
+    assert fall.dev[k] == -fall.dev[k + 1]
+    assert set(names[:k + 1]) == {"g_fall_pre"} and set(names[k + 1:]) == {"g_fall"}
+    deck = bench.deck_text("t", Path("/h.spice"), Path("/n.spice"), Path("/top.spice"), progs)
+    assert ".param g_fall_pre=60" in deck and "{g_fall*" in deck and "{g_rise*" in deck
+
+
+class FakeHeld(bench.Bench):
+    """A Bench whose held levels change SD past a fixed threshold, with no simulation."""
+
+    def __init__(self, threshold):
+        self.threshold_mvppd, self.levels = threshold, []
+
+    def held_level(self, code, program, level, vdd, temp, pre=None):
+        self.levels.append(level)
+        changed = level >= self.threshold_mvppd if program == "rise" else level <= self.threshold_mvppd
+        return changed, 1e-6 if changed else None
+
+
+@pytest.mark.parametrize("program,threshold,guess", [("rise", 50.1, 55.0), ("rise", 58.3, 52.0),
+                                                      ("fall", 42.6, 47.0), ("fall", 44.9, 40.0)])
+def test_held_search_brackets_the_threshold(program, threshold, guess):
+    fake = FakeHeld(threshold)
+    yes, no = fake.held_threshold(0, program, guess, 1.8, 27.0)
+    assert abs(yes - no) <= bench.HELD_RESOLUTION + 1e-9
+    assert min(yes, no) <= threshold <= max(yes, no)
+    assert (yes >= threshold) if program == "rise" else (yes <= threshold)
+    assert len(fake.levels) == len(set(fake.levels)) <= bench.HELD_RUNS
+
+
+def test_held_search_gives_up_by_count():
+    fake = FakeHeld(1e6)
+    with pytest.raises(bench.BenchError, match="no bracket"):
+        fake.held_threshold(0, "rise", 50.0, 1.8, 27.0)
+    assert len(fake.levels) == bench.HELD_RUNS

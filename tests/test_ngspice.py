@@ -148,3 +148,23 @@ except SimulationError:
 
 if __name__ == "__main__":
     session_run(*sys.argv[1:4])
+
+
+STOP_SCRIPT = """
+import json, sys
+from okalinksense.ngspice import Session
+session = Session(sys.argv[1])
+session.load(sys.argv[2])
+early = session.tran(5e-6, ["v(out)"], "early.raw", step=1e-9, stop_when="when time > 2e-6 when v(out) > 0.3")
+full = session.tran(5e-6, ["v(out)"], "full.raw", step=1e-9)
+print(json.dumps({"early": float(early["time"][-1]), "full": float(full["time"][-1])}))
+"""
+
+
+def test_tran_stops_where_its_conditions_hold_and_the_next_runs_whole(tmp_path):
+    run = subprocess.run([sys.executable, "-c", STOP_SCRIPT, str(tmp_path), str(CASES / "rc_deck.sp")],
+                         cwd=HERE.parent, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    ends = json.loads(run.stdout.strip().splitlines()[-1])
+    assert 2e-6 <= ends["early"] < 2.1e-6
+    assert ends["full"] == pytest.approx(5e-6)

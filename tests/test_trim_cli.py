@@ -46,7 +46,7 @@ class FakeSession:
     def alter_dc(self, source, value):
         self.dc[source] = value
 
-    def tran(self, stop, vectors, raw_name, step=1e-10, max_step=None):
+    def tran(self, stop, vectors, raw_name, step=1e-10, max_step=None, stop_when=None):
         if not self.writes_raw:
             return measure.read_raw(self.folder / raw_name)
         vdd = self.params["vdd"]
