@@ -1,4 +1,4 @@
-.subckt okl_comp VDD VSS VBN VBP PRESET AVGP AVGN SD ratio=1.35
+.subckt okl_comp VDD VSS VBN VBP PRESET AVGP AVGN SD ratio=1.5
 
 * tail, 18 uA
 xmt tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9
@@ -20,7 +20,7 @@ xm5 p a VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=6 nf=2 ad=1.74 as=3.48 pd=12.6 ps
 xm6 q b VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=6 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 
 * offset currents, about 0.8 of the copies
-* the latch keeps the rest (about 3 uA), which with the ratio sets a static window near 4 mV;
+* the latch keeps the rest (about 3 uA), which with the ratio sets the static window;
 * L=2.5 keeps that difference flat over temperature at a moderate load on VBP
 xmc1 p VBP VDD VDD sky130_fd_pr__pfet_01v8 W=75 L=2.5 nf=10 ad=10.9 as=13.1 pd=84.8 ps=102
 xmc2 q VBP VDD VDD sky130_fd_pr__pfet_01v8 W=75 L=2.5 nf=10 ad=10.9 as=13.1 pd=84.8 ps=102
