@@ -28,7 +28,7 @@ RAMP_LOW, RAMP_HIGH, RAMP_END = 0.6, 1.3, 0.25
 SETTLE = 150e-9                         # a crossing read >= 4.5 tau after a fast leg
 # static benches: a tenth of the threshold ramp's rate, slow only near the trips
 STATIC_SLOW_PER_US = RAMP_SLOW_PER_US / 10
-STATIC_LEGS = (0.8, 1.05, 0.85, 0.6)    # fast to, slow up to, fast down to, slow down to
+STATIC_LEGS = (0.8, 1.05, 0.8, 0.45)    # fast to, slow up to, fast down to, slow down to
 # held bench: each level a run of its own, bracketed to HELD_RESOLUTION
 HELD_SPAN = 10e-6                       # each level held 10 us
 HELD_PRE = 1.5e-6                       # deassert runs first assert at HELD_PRE_FACTOR x the assert

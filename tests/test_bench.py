@@ -151,7 +151,7 @@ def test_static_ramps_are_slow_and_halved():
     # a tenth of the threshold ramp's rate: 1 mVppd/us at 60 mVppd
     assert (full.envelope(a1) - full.envelope(a0)) * 60 / ((a1 - a0) * 1e6) == pytest.approx(1.0)
     assert full.envelope(a0) < 0.9 < 1.0 < full.envelope(a1)
-    assert full.envelope(b1) < 0.7 < full.envelope(b0)
+    assert full.envelope(b1) < 0.5 < 0.7 < full.envelope(b0)
     (h0, h1), _ = half.envelope.slow
     assert (h1 - h0) == pytest.approx(2 * (a1 - a0))
 

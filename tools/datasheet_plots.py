@@ -119,14 +119,14 @@ def threshold_against_rate(run):
 def corners(run):
     fig, ax, path = figure("corners", "Assert and deassert, held code and trimmed seeds",
                            "", "amplitude (mVppd)")
-    # filled: threshold ramp; open, set right: static ramp
-    for bench, dx, fill in (("threshold", -0.1, None), ("static", 0.1, "none")):
+    # filled: threshold ramp; open, set right: held levels at the corners, static ramp over the seeds
+    for bench, seed_bench, dx, fill in (("threshold", "threshold", -0.1, None), ("held", "static", 0.1, "none")):
         tag = "" if bench == "threshold" else ", static"
         for x, corner in enumerate(CORNERS):
             _, a, d = held(run, corner, bench)
             ax.plot([x + dx], [a], "o", color="tab:blue", mfc=fill, label=f"assert{tag}" if x == 0 else None)
             ax.plot([x + dx], [d], "s", color="tab:orange", mfc=fill, label=f"deassert{tag}" if x == 0 else None)
-        points = seeds(run, bench)
+        points = seeds(run, seed_bench)
         ax.plot([3 + dx] * len(points), [p[0] for p in points], "o", color="tab:blue", mfc=fill, alpha=0.5)
         ax.plot([3 + dx] * len(points), [p[1] for p in points], "s", color="tab:orange", mfc=fill, alpha=0.5)
     ax.set_xticks(range(4), list(CORNERS) + [f"tt, {len(points)} seeds"])

@@ -589,6 +589,39 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
   9586e28). CI's spec check took 2141 s in run K against 1504 s in run I, most of the
   difference being the static bench's 23 runs.
 
+## Static hysteresis short cold and at low supply (okl_comp, held bench)
+- Seen: read from levels held 10 us (held bench on the design of fa79785), the hysteresis was
+  1.30 dB at ss_cold (49.54 and 42.67 mVppd, code 11), 1.34 dB at tt at -40 C and 1.62 V and
+  1.46 dB at ss at 85 C and 1.62 V, against 1.73 dB at tt and 1.71 dB at ff_hot. The static
+  bench had read 1.86 dB at ss_cold (run K) because its slow rising leg started at 51.0 mVppd,
+  above the ss_cold assert, so SD's rise there was the comparator's answer to the fast leg's
+  step. It also ran at the three corners only.
+- Cause: the static window at the averagers is narrowest cold and at low supply. In scratch
+  decks of the macro less okl_input, with a DC input at 0.025 mV/us, it was 2.99 mV at ss_cold
+  and 2.95 mV at tt at -40 C and 1.62 V, against 3.69 mV at tt. The window is the latch current
+  (1.7 to 2 uA, the copies less the offset currents) times the pair's input resistance, and
+  that difference of two larger currents moves with temperature and supply, while the level it
+  is compared with (IDAC x RL at the held code) hardly moves.
+- Fix: the cross-coupled loads' ratio is 1.5 instead of 1.35, which widens the window by about
+  a third everywhere. Held bench, run L (8a8a721): 1.87 dB at ss_cold, 2.05 dB at tt at -40 C
+  and 1.62 V, 2.19 dB at ss at 85 C and 1.62 V, 2.58 dB at tt, 2.57 dB at tt at 85 C and
+  1.98 V, 2.79 dB at ff_hot and 3.05 dB at ff at -40 C and 1.98 V.
+- Attempts on the way (scratch decks, DC input): copies at three times the current with the
+  offset currents scaled to keep the latch current, offset-current lengths from 2 to 3.5,
+  source resistors of 4.6 to 7 kohm and loads of 12 um^2. A longer offset current mends the
+  cold window and loses it at ss at 85 C, and a larger source resistor needs copies at four
+  times the current (about 36 uA more) to keep the speed. The best of them (copies at three
+  times, 4.6 kohm, offset currents W=123 L=2.65, loads W=24) kept the threshold ramp's
+  hysteresis near 3.5 dB at tt for 18 uA more, but its window at ss at 85 C and 1.62 V was
+  0.90 of tt's and a 0.25 mVppd/us ramp read 1.68 dB there, so the held figure would lie only
+  about 0.15 to 0.2 dB above the limit. It was not run on the macro's benches and is not kept.
+- Cost: the comparator's delay on the threshold ramp is unchanged, so the ramp reads the wider
+  window as well: 4.28 dB at tt, 3.75 dB at ss_cold and 4.39 dB at ff_hot (threshold bench,
+  run L, against 3.44, 3.11 and 3.23 in run K), above the project's 2.4 to 3.6 dB band, and
+  3.59 to 5.64 dB over the 20 seeds, above its 4.5 dB (signoff/pending). The held-code assert
+  on that ramp is 61.0, 56.0 and 65.2 mVppd (was 58.8, 54.4 and 65.5), and the wake with a
+  200 mVppd burst at 100 Mb/s 228, 257 and 220 ns (was 226, 254 and 219).
+
 ## Wake bench counted a glitch (okalinksense/measure.py)
 - Seen: CI run D (002ca74) printed wake assert_ns = 162.9 at ss_cold, but its waveform (plotted
   for the datasheet) shows SD high for about 10 ns at 263 ns and low for the rest of the burst.
@@ -678,13 +711,27 @@ the end reads 1000 ns. Gear integration is used because the trapezoidal rule rin
 source's current.
 
 ### Static benches
-The static bench trims the part and reads the held code's thresholds as the threshold bench
-does, on a ramp at a tenth of its rate (1 mVppd/us at 60 mVppd) that is slow only from 0.85 to
-1.05 of the expected threshold going up and from 0.85 to 0.6 going down, so that a run stays
-near the threshold bench's length. static_halved reads the same ramp and one at half its rate
-in one session and prints the shift of each threshold. The comp bench's static trips come
-from a triangle at 0.25 mV/us after its other runs, and static_fraction is that window over
-the one on its 5 mV/us triangle.
+The held bench trims the part and reads the held code's static thresholds from levels held
+10 us, each level a run of its own. A run of the threshold ramp gives the first guesses (its
+assert less 4.8 mVppd and its deassert plus 4.7 mVppd, about the delay that the comparator adds
+on that ramp). An assert run applies the level from 300 ns. A deassert run first applies 1.4
+times the lowest asserting level for 1.5 us, where SD must be high, and then steps to the
+level with the pattern running on. A level counts when SD has changed by the end of the hold,
+and the run stops once SD is past 90 % (or below 10 %) of the supply. The search steps out from
+the guess by 0.5, 1 and 2 mVppd until one level changes SD and another does not, then halves
+the bracket down to 0.25 mVppd, in at most 12 runs a threshold. Each threshold is the bracket's
+midpoint, and hysteresis_least_db and hysteresis_most_db take the bracket's ends. Its rows read
+it at the three corners and, through `at`, at tt at -40 C and 1.62 V and at 85 C and 1.98 V, at
+ss at 85 C and 1.62 V and at ff at -40 C and 1.98 V, each with the code trimmed at 27 C and
+1.8 V on that process and its passives.
+
+The static bench reads the held code's thresholds on a ramp at a tenth of the threshold
+bench's rate (1 mVppd/us at 60 mVppd), slow from 0.8 to 1.05 of the expected threshold going
+up and from 0.8 to 0.45 going down. It serves the rows over the 20 seeds at tt, where a held
+search for every seed would take about 15 minutes a seed. static_halved reads the same ramp and
+one at half its rate in one session and prints the shift of each threshold. The comp bench's
+static trips come from a triangle at 0.25 mV/us after its other runs, and static_fraction is
+that window over the one on its 5 mV/us triangle.
 
 ### Release bench
 The part is trimmed, then one transient runs: PD falls at 100 ns from power-down at the
@@ -709,7 +756,9 @@ A mVppd swings each pin by A/4, and 80 ps from 20 to 80 % is 133 ps from 0 to 10
 reads its deck once, so every analysis in it sees one mismatch draw, and alterparam with reset
 keeps the draw. reset also returns the circuit to the deck's .temp, so the temperature is set
 with `option temp` after the last reset. Results come only from raw files written in the run,
-and any error line raises SimulationError. tools/walltimes.py prints the second-to-last line
+and any error line raises SimulationError. A transient ends before its stop time only when it
+was given stop conditions (ngspice's stop command) and they all held, and the conditions are
+deleted after the run. tools/walltimes.py prints the second-to-last line
 of its docstring as its usage, so that line must stay.
 
 ### Trim
