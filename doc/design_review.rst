@@ -33,7 +33,7 @@ AVGP in power-down, then falling; SD rose at about 299 ns, when V(AVGN) - V(AVGP
 +12 mV, and stayed high with the difference settling near -7 mV. This is not the wake pulse of
 this case (the held rails did their part): the seed's offset lies beyond the threshold of code
 16, so SD is high in steady state with no signal. It was one of the six seeds out of the DAC's
-reach; every one of the 20 seeds now trims (run K).
+reach; every one of the 20 seeds now trims (run M).
 
 Case 2: rows that require the extracted core
 --------------------------------------------
@@ -47,13 +47,13 @@ Taken in: ``held_code_threshold`` and ``rate_1g25`` are judged only with the ext
 placed in the whole macro, at their listed corners. Until the drawn core exists both stay in
 signoff/pending whatever their schematic figures, and the ``threshold`` and ``rate`` benches
 print, beside their figures, which core netlist they simulated (schematic or extracted).
-With the drawn core in place both are judged on it (run K): held_code_threshold is met (54.4 to
-65.5 mVppd), and rate_1g25 is unmet at 14.42 dB and stays in signoff/pending.
+With the drawn core in place both are judged on it (run M): held_code_threshold is met (56.0 to
+65.2 mVppd), and rate_1g25 is unmet at 14.44 dB and stays in signoff/pending.
 
 Review of the first cut on transistors (S1 to S9)
 -------------------------------------------------
 
-Run K is the CI run named in the README's results; figures are from the schematic blocks with
+Run M is the CI run named in the README's results; figures are from the schematic blocks with
 the extracted core in the whole macro unless an entry says otherwise.
 
 .. list-table::
@@ -69,7 +69,7 @@ the extracted core in the whole macro unless an entry says otherwise.
        stays biased through power-down.
      - ``dac`` bench, rows ``dac_drift`` (within 3 %) and ``dac_settle`` (at most 50 ns);
        ``held_code_threshold`` and ``hysteresis`` at every corner
-     - met (run K): drift -0.52 to +0.30 %, settling at most 34.4 ns
+     - met (run M): drift -0.52 to +0.30 %, settling at most 34.4 ns
    * - S2
      - Shifter drains on their own node, a small min pull-down beside a fixed sink, short
        cascodes; three recorded attempts at the speed target (design notes, 'The rectifier
@@ -84,10 +84,10 @@ the extracted core in the whole macro unless an entry says otherwise.
      - Comparator pair at 200 um^2 a device, long V-to-I tails, RSS table in the design
        notes.
      - ``trimmed_threshold`` (untrimmed threshold printed per seed), ``comp_offset``
-     - met (run K): 20 of 20 seeds at 58.2-61.5 mVppd (54.0-58.1 on the static ramp), codes
-       5-25, after the comparator's built-in offset and a 13 % larger DAC step (design notes,
-       'One seed out of the trim range with the two-row layout'); comp_offset met, 1.09 mV.
-       The untrimmed sigma is 14.9 mVppd against the 8 mVppd aim
+     - met (run M): 20 of 20 seeds at 58.6-61.1 mVppd (54.3-57.3 on the static ramp), codes
+       4-24, after the comparator's built-in offset and a 13 % larger DAC step (design notes,
+       'One seed out of the trim range with the two-row layout'); comp_offset met, 1.08 mV.
+       The untrimmed sigma is 15.5 mVppd against the 8 mVppd aim
    * - S5
      - Both averagers held at VSS in power-down, released by a timer after the bias and the
        core have settled, then kicked to about their operating levels with AVGN about 30 mV
@@ -96,21 +96,22 @@ the extracted core in the whole macro unless an entry says otherwise.
      - wake unmet with the extracted core (no assert on the 1.25 Gb/s burst), pending. A
        comparator let go at the PD edge drifted to assert on held, equal averagers and pulsed
        SD after releases at ss_cold; the preset now outlasts the hold (release rows met,
-       run K)
+       run M)
    * - S6
-     - Hysteresis from the cross-coupled loads (ratio 1.35, L=0.5, with swing clamps) behind a
-       degenerated pair, a static window of about 4 mV.
-     - ``hysteresis``, ``hysteresis_band`` (2.4 to 3.6 dB), ``hysteresis_seeds``
-       (2 to 4.5 dB over 20 seeds); static rows on a ramp at a tenth of the rate
-     - met (run K): 3.11-3.44 dB over the corners, 2.94-4.16 dB over the 20 seeds; static
-       1.86-2.05 dB and 1.59-2.88 dB. The ratio of 1.045 had left about 1.4 mV static, the rest
-       being delay (design notes)
+     - Hysteresis from the cross-coupled loads (ratio 1.5, L=0.5, with swing clamps) behind a
+       degenerated pair, a static window of about 5.5 mV.
+     - ``static_hysteresis`` from levels held 10 us at the corners and four crossings of
+       supply and temperature; ``hysteresis``, ``hysteresis_band``, ``hysteresis_seeds`` on
+       the threshold ramp
+     - static 1.87-3.05 dB, met (run M). Read held, the ratio of 1.35 gave 1.30 dB at
+       ss_cold; the ratio of 1.5 lifts the ramp figures to 3.75-4.39 dB (seeds 3.59-5.64), so
+       hysteresis_band and hysteresis_seeds are pending
    * - S7
      - Middlebrook loop gain, a series voltage probe and a shunt current probe at OUT in
        probed copies of the cells inside the bench, at the tie and with one winner.
      - ``stability_max``, ``stability_min``
      - met on the schematic copies, which carry each net's extracted capacitance lumped to
-       VSS, generated by tools/stability_cells.py (run K: 64.1-66.3 and 62.0-77.9 deg); the
+       VSS, generated by tools/stability_cells.py (run M: 64.1-66.3 and 62.0-77.9 deg); the
        coupling between nets is not
        represented (signoff/pending,
        stability_extracted)
@@ -118,7 +119,7 @@ the extracted core in the whole macro unless an entry says otherwise.
      - V-to-I tails at 10 uA and a wider pair; DAC base current against the core offset.
      - ``headroom``, ``dc_sign_code0`` at every corner
      - headroom unmet in core devices (-458 mV at ff_hot), pending; dc_sign_code0 met
-       (0.48 mV at ff_hot, run K); code 0 stays quiet with the static comparator but asserts
+       (0.48 mV at ff_hot, run M); code 0 stays quiet with the static comparator but asserts
        below the plan's 22 mVppd (pending, dac_code0)
    * - S9
      - Matched devices of the two circuits equal in size, with identical cascodes and bias
@@ -143,17 +144,18 @@ Review of the revised plan (R1 to R5)
        timer lets the averagers go.
      - ``dac`` bench (``dac_drift``, ``dac_settle``); ``trimmed_threshold``; ``wake``
      - drift (-0.52 to +0.30 %) and settling (at most 34.4 ns) met, every seed trimmed
-       (run K); wake as in S5
+       (run M); wake as in S5
    * - R2
      - One RSS table with areas and added capacitance (design notes, 'Offset budget'); area
        spent on the comparator and the tails; DAC step raised towards 2.5 mVppd.
      - untrimmed spread per seed (``threshold``); ``comp_offset`` over 20 seeds
-     - every seed trimmed, comp_offset met; RSS 16.9 mVppd in the scratch budget and 14.9
-       mVppd measured over 20 seeds (run K), against the 8 mVppd aim
+     - every seed trimmed, comp_offset met; RSS 16.9 mVppd in the scratch budget and 15.5
+       mVppd measured over 20 seeds (run M), against the 8 mVppd aim
    * - R3
      - Hysteresis band 2.4 to 3.6 dB over supply and temperature, DAC drift within 3 %.
      - ``hysteresis_band``, ``dac_drift``, ``held_code_threshold``
-     - met (run K)
+     - dac_drift and held_code_threshold met (run M); hysteresis_band unmet at 3.75-4.39 dB,
+       pending, traded for the static hysteresis (S6)
    * - R4
      - The core, comp and dac benches print the figures that check S2 to S4, with project
        rows.

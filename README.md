@@ -14,7 +14,8 @@ Status: stage 3. The rectifier core is drawn by a script, DRC and LVS clean, and
 extracted in the sign-off configuration; the other blocks are schematics. A Python model of
 the signal path, fitted from block simulations in each run, predicts the threshold, and a
 production trim command drives the transistors or the model. The comparator's hysteresis is
-static (about 2 dB read on a slow ramp, about 3.4 dB on the threshold ramp). With the
+static: read from held input levels it is 1.87 to 3.05 dB over the corners and the crossings of
+supply and temperature, and about 4.3 dB on the threshold ramp at tt. With the
 extracted core the macro does not assert on a 1.25 Gb/s burst, so the function, wake and rate
 rows are open (see "Results" and signoff/pending). The datasheet is doc/datasheet.md.
 
@@ -49,30 +50,34 @@ IDAC x RL > 0, rising with the code: a higher code is a higher threshold.
 
 ## Results
 
-Run K is `.ci/run` (which runs `make test`) on a clean clone of commit 9586e28 with an empty
-HOME. It makes `signoff run` on both configurations, each ending SIGNOFF OPEN with every
-failing item in signoff/pending; its planted faults are all caught. In
+Run M is `.ci/run` (which runs `make test`) on a clean clone of commit 7b5f50b with an empty
+HOME. It makes `signoff run` on both configurations. When these figures were written, run M
+had finished every bench of signoff/okalinksense.toml except static_halved, and every row
+judged so far was met or listed in signoff/pending; its verdicts are not recorded here. The
+previous design's run K ended SIGNOFF OPEN on both configurations with its planted faults
+caught. In
 signoff/okalinksense.toml the core is the drawn one, extracted (capacitance only), and the
 other blocks are schematics; "extracted core" below means that mix. The stability rows use
 probed schematic copies of the core cells carrying each net's extracted capacitance lumped to
 VSS, and the headroom row takes its operating point on the core's schematic cells. The model
 row compares the model, fitted in the same run, with the transistors. The threshold rows read
-the threshold bench's ramp (10 mVppd/us at 60 mVppd); the static rows read a ramp at a tenth of
-that rate.
+the threshold bench's ramp (10 mVppd/us at 60 mVppd). The static_hysteresis rows read input
+levels held 10 us (held bench), and the other static rows a ramp at a tenth of the threshold
+ramp's rate (static bench).
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
-| trimmed_threshold | 51-69 mVppd, 20 seeds | 58.2-61.5 mVppd, codes 5-25 | tt, 20 seeds | extracted core | met |
-| held_code_threshold | 42-78 mVppd | 58.8 tt, 54.4 ss_cold, 65.5 ff_hot | all three | extracted core | met |
-| hysteresis | 1.5-6 dB | 3.44 tt, 3.11 ss_cold, 3.23 ff_hot | all three | extracted core | met |
-| rate_1g25 | -2 to 2 dB | 14.46 dB (287.6 against 54.4 mVppd) | ss_cold | extracted core | unmet, pending |
+| trimmed_threshold | 51-69 mVppd, 20 seeds | 58.6-61.1 mVppd, codes 4-24 | tt, 20 seeds | extracted core | met |
+| held_code_threshold | 42-78 mVppd | 61.0 tt, 56.0 ss_cold, 65.2 ff_hot | all three | extracted core | met |
+| hysteresis | 1.5-6 dB | 4.28 tt, 3.75 ss_cold, 4.39 ff_hot | all three | extracted core | met |
+| rate_1g25 | -2 to 2 dB | 14.44 dB (295.3 against 56.0 mVppd) | ss_cold | extracted core | unmet, pending |
 | wake | at most 300 ns | no assert on the 1.25 Gb/s burst | all three | extracted core | unmet, pending |
 | supply_active | at most 1000 uA | 774.2 uA | tt | extracted core | met |
 | supply_powerdown | at most 2 uA | 1.31 uA | tt | extracted core | met |
 | function_typical, function | at most 1000 ns | no assert on the 200 mVppd 1.25 Gb/s burst | all three | extracted core | unmet, pending |
 | stability_max | at least 45 deg, tie and a 60 mV winner | 64.1-66.3 deg | all three | schematic copies, extracted loads | met |
 | stability_min | at least 45 deg, tie and a 60 mV winner | 62.0-77.9 deg | all three | schematic copies, extracted loads | met |
-| model_agreement | at most 10 % | 0.87 tt, 0.49 ss_cold, 0.89 ff_hot | all three | model against extracted core | met |
+| model_agreement | at most 10 % | 0.40 tt, 0.43 ss_cold, 0.87 ff_hot | all three | model against extracted core | met |
 | headroom (project) | at least 50 mV | -38.2 tt, -25.0 ss_cold, -458.1 ff_hot | all three | schematic core | unmet, pending |
 | dc_sign_code0 (project) | above 0 mV | 1.31 tt, 2.65 ss_cold, 0.49 ff_hot | all three | extracted core | met |
 | dc_sign_step, dc_sign_step_high (project) | above 0 mV | 0.90-1.26 mV a code | all three | extracted core | met |
@@ -82,16 +87,17 @@ that rate.
 | rect_ratio_60 (project) | at least 0.81 | 0.041 tt, 0.027 ss_cold, 0.031 ff_hot | all three | extracted core | unmet, pending |
 | handover (project) | at most 75 ps | not measured: OUTMAX not settled 1.9 ns after the swap | all three | extracted core | unmet, pending |
 | dead_zone_k (project) | at least 0.9 | 0.887 tt, 0.873 ss_cold, 0.867 ff_hot | all three | extracted core | unmet, pending |
-| hysteresis_band (project) | 2.4-3.6 dB | 3.11-3.44 dB | all three | extracted core | met |
-| hysteresis_seeds (project) | 2-4.5 dB, 20 seeds | 2.94-4.16 dB | tt, 20 seeds | extracted core | met |
-| static_hysteresis (project) | 1.5-6 dB, static ramp | 2.05 tt, 1.86 ss_cold, 2.03 ff_hot | all three | extracted core | met |
-| static_hysteresis_seeds (project) | 1.5-6 dB, static ramp, 20 seeds | 1.59-2.88 dB | tt, 20 seeds | extracted core | met |
-| static_trimmed (project) | 51-69 mVppd, static ramp, 20 seeds | 54.0-58.1 mVppd | tt, 20 seeds | extracted core | met |
-| static_rate_assert, static_rate_deassert (project) | within 1 % on halving the static ramp | -0.65 %, +0.80 % | tt | extracted core | met |
-| comp_offset (project) | sigma at most 1.16 mV | 1.09 mV over 20 seeds | tt | schematic | met |
+| hysteresis_band (project) | 2.4-3.6 dB | 4.28 tt, 3.75 ss_cold, 4.39 ff_hot | all three | extracted core | unmet, pending (traded for static_hysteresis) |
+| hysteresis_seeds (project) | 2-4.5 dB, 20 seeds | 3.59-5.64 dB, 11 seeds above 4.5 | tt, 20 seeds | extracted core | unmet, pending (traded for static_hysteresis) |
+| static_hysteresis (project) | 1.5-6 dB, held levels | 2.58 tt, 1.87 ss_cold, 2.79 ff_hot | all three | extracted core | met |
+| static_hysteresis_tt_cold, _tt_hot, _ss_hot, _ff_cold (project) | 1.5-6 dB, held levels | 2.05 tt at -40 C 1.62 V, 2.57 tt at 85 C 1.98 V, 2.19 ss at 85 C 1.62 V, 3.05 ff at -40 C 1.98 V | one crossing each | extracted core | met |
+| static_hysteresis_seeds (project) | 1.5-6 dB, static ramp, 20 seeds | 2.22-4.21 dB | tt, 20 seeds | extracted core | met |
+| static_trimmed (project) | 51-69 mVppd, static ramp, 20 seeds | 54.3-57.3 mVppd | tt, 20 seeds | extracted core | met |
+| static_rate_assert, static_rate_deassert (project) | within 1 % on halving the static ramp | -0.61 %, +0.84 % (run L on 8a8a721, with the static ramp's earlier falling leg) | tt | extracted core | met in run L |
+| comp_offset (project) | sigma at most 1.16 mV | 1.08 mV over 20 seeds | tt | schematic | met |
 | release_quiet (project) | SD at most 0.16 V | at most 88 uV | all three | extracted core | met |
-| release_dip (project) | at most 1 mV | 0.22 tt, 0.09 ss_cold, 0.25 ff_hot | all three | extracted core | met |
-| release_margin (project) | at least 5 mV | 17.5 tt, 18.1 ss_cold, 16.0 ff_hot | all three | extracted core | met |
+| release_dip (project) | at most 1 mV | 0.22 tt, 0.09 ss_cold, 0.24 ff_hot | all three | extracted core | met |
+| release_margin (project) | at least 5 mV | 18.1 tt, 18.5 ss_cold, 14.8 ff_hot | all three | extracted core | met |
 | okl_core: dead_zone_k | at least 0.9 | 0.856-0.886 | all three | extracted core alone | unmet, pending |
 
 The stability rows hold for the stability bench's 60 mV winner. With a winner of 100 to 200
@@ -100,24 +106,26 @@ deg at tt and ss_cold (failing) and the max circuit's comes close to it (loop br
 double injection, a run outside the project's benches, not repeated here); every loop is
 stable and settles.
 
-The untrimmed threshold (code 16) over the 20 seeds runs from 38.4 to 99.9 mVppd, mean 63.6
-and sample sigma 14.9 mVppd, against the 8 mVppd aim. The okl_core configuration passes DRC (KLayout
+The untrimmed threshold (code 16) over the 20 seeds runs from 39.0 to 102.3 mVppd, mean 66.0
+and sample sigma 15.5 mVppd, against the 8 mVppd aim. The okl_core configuration passes DRC (KLayout
 and Magic), LVS and extraction, and its planted layout fault is caught by LVS. The planted
 circuit faults are caught at every corner, the DAC on the wrong averager by dc_sign_step and
 the V-to-I resistor with half its squares by vtoi_gain.
 
-Stretch rows (printed, gate nothing): held_code_threshold_stretch 54.4 mVppd at ss_cold to
-65.5 at ff_hot (54-66), met; wake_stretch not measured.
+Stretch rows (printed, gate nothing): held_code_threshold_stretch 56.0 mVppd at ss_cold to
+65.2 at ff_hot (54-66), met; wake_stretch not measured.
 
-The release bench (run K) also prints the wake with a 200 mVppd burst at 100 Mb/s from the PD
-release: 226 ns tt, 254 ns ss_cold, 219 ns ff_hot. The comparator's preset lets go 111, 141
-and 95 ns after PD falls. The comp bench (run K, 20 seeds at tt) reads a static window of 2.7
-to 5.2 mV on a 0.25 mV/us triangle, 0.42 to 0.60 of the window on its 5 mV/us triangle.
+The release bench (run M) also prints the wake with a 200 mVppd burst at 100 Mb/s from the PD
+release: 228 ns tt, 257 ns ss_cold, 220 ns ff_hot. The comparator's preset lets go 111, 141
+and 95 ns after PD falls. The comp bench (run M, 20 seeds at tt) reads a static window of 4.0
+to 7.1 mV on a 0.25 mV/us triangle, 0.52 to 0.67 of the window on its 5 mV/us triangle. The
+held bench's static thresholds at the held code are 56.3 and 41.9 mVppd at tt, 51.1 and 41.2
+at ss_cold and 60.6 and 43.9 at ff_hot.
 
-Core bench (run K, extracted core): core_offset_mv 2.24 tt, 1.14 ss_cold, 2.98 ff_hot;
-rect_ratio_60 0.041 / 0.027 / 0.031. The model fitted in run K puts the core's
+Core bench (run M, extracted core): core_offset_mv 2.24 tt, 1.14 ss_cold, 2.98 ff_hot;
+rect_ratio_60 0.041 / 0.027 / 0.031. The model fitted in run M puts the core's
 rectification at 60 mVppd at 0.79 of its DC value at 100 Mb/s and 0.030 at 1.25 Gb/s (tt),
-so the threshold at 1.25 Gb/s is about 308 mVppd (model) against 288 on the transistors at
+so the threshold at 1.25 Gb/s is about 318 mVppd (model) against 295 on the transistors at
 ss_cold. On the schematic core with its estimated wire loads the core bench gave
 rect_ratio_200 0.290 and rect_ratio_60 0.121 at tt, and the function bench asserted at every
 corner (earlier working-tree runs, doc/design-notes.md). The gap is the drawn core's wiring
@@ -157,7 +165,7 @@ One block a file in design/, hand-written SPICE with the reason for each size be
 device. The top `okalinksense` (design/okalinksense.spice) wires the leaves and is included
 by the benches; the configuration lists the leaf cells.
 
-| subcircuit (file) | ports | current at tt (supply bench, run K) |
+| subcircuit (file) | ports | current at tt (supply bench, run M) |
 |---|---|---|
 | `okalinksense` (okalinksense.spice) | VDD VSS INP INN IBIAS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SD | 747 uA idle, 774 uA with signal, 1.31 uA in power-down |
 | `okl_input` (input.spice) | VDD VSS INP INN INPA INNA | 0.83 uA (divider) |
@@ -178,7 +186,7 @@ within 2 % about 30 ns after the release. The re-bias divider stays on. Both ave
 are held at VSS, the comparator is preset to the deasserted side and SD is low.
 
 On the release a timer fed from VBP holds the averagers at VSS until the bias and the core
-have settled (95 to 141 ns, release bench, run K). Kick capacitors then lift both nodes to
+have settled (95 to 141 ns, release bench, run M). Kick capacitors then lift both nodes to
 about their operating level with AVGN about 30 mV above AVGP, which is more than the no-signal
 difference at a trimmed code, and the comparator's preset (PRESET, the kick inverted) lets go
 once the kick is half-way up. V(AVGN) - V(AVGP) then settles from above to its no-signal
@@ -222,16 +230,16 @@ status in doc/design_review.rst.
 
 | DR | finding, in short | test or run that covers it | status |
 |---|---|---|---|
-| DR1 | sign between V-to-I and comparator | `dcsign` bench: V(AVGN) - V(AVGP) at zero input at codes 0, 16, 31 and its step; project rows `dc_sign_code0`, `dc_sign_step`, `dc_sign_step_high` | met at every corner (run K) |
-| DR2 | stack headroom at low supply and cold | `headroom` bench (project row `headroom`, at least 50 mV) | unmet at every corner in core devices (run K), pending |
-| DR3 | power-down state, false SD on wake | `function` bench's no-signal window (100-600 ns; no figure if SD rises); `release` bench (releases after bursts and power-down); second review case 1 (doc/design_review.rst) | no SD in the window at every corner (run K, at most 0.09 mV); release rows met at every corner (run K) and over 20 seeds (make release-seeds, doc/outside-runs.md); code 0's threshold below the plan's 22 mVppd (pending, dac_code0) |
-| DR4 | DAC step and range against mismatch | `threshold` prints code and untrimmed_mvppd per corner and seed | printed (run K): tt code 13, untrimmed 67.5 mVppd; 20 of 20 seeds trimmed, codes 5-25 (the comparator's built-in offset and a 13 % larger step, design notes) |
+| DR1 | sign between V-to-I and comparator | `dcsign` bench: V(AVGN) - V(AVGP) at zero input at codes 0, 16, 31 and its step; project rows `dc_sign_code0`, `dc_sign_step`, `dc_sign_step_high` | met at every corner (run M) |
+| DR2 | stack headroom at low supply and cold | `headroom` bench (project row `headroom`, at least 50 mV) | unmet at every corner in core devices (run M), pending |
+| DR3 | power-down state, false SD on wake | `function` bench's no-signal window (100-600 ns; no figure if SD rises); `release` bench (releases after bursts and power-down); second review case 1 (doc/design_review.rst) | no SD in the window at every corner (run M, at most 0.09 mV); release rows met at every corner (run M) and over 20 seeds (make release-seeds, doc/outside-runs.md); code 0's threshold below the plan's 22 mVppd (pending, dac_code0) |
+| DR4 | DAC step and range against mismatch | `threshold` prints code and untrimmed_mvppd per corner and seed | printed (run M): tt code 13, untrimmed 69.7 mVppd; 20 of 20 seeds trimmed, codes 4-24 (the comparator's built-in offset and a 13 % larger step, design notes) |
 | DR5 | trim with hysteresis and memory | tests/test_trim.py (synthetic comparator: exact landing, swapped polarity, missing result, end of range, no reset lands wrong); one mismatch draw: tests/test_ngspice.py | tests pass (make test) |
-| DR6 | held-level stop and the coupling corner | `function` bench's held-level stop (deassert_held_ns) | not measured with the extracted core, which gives no assert (run K; pending under function) |
+| DR6 | held-level stop and the coupling corner | `function` bench's held-level stop (deassert_held_ns) | not measured with the extracted core, which gives no assert (run M; pending under function) |
 | DR7 | power-up settling of VCM | `powerup` bench (`make powerup`, outside CI); the datasheet asks PD high for 4 us after the supply ramp | run on 9586e28 (doc/outside-runs.md): SD quiet through the ramp, the wait and 1 us after the release; no assert on the 1.25 Gb/s burst with the extracted core, pending |
-| DR8 | rate budget, hand-over | `core` bench: core_bw_max_ghz, core_bw_min_ghz, handover_ps, rect_ratio_200, rect_ratio_60; `rate` bench | project rows on the core bench (run K); unmet with the extracted core, pending with rate_1g25 |
-| DR9 | loser recovery and current split | `supply` bench prints each block's share; loser clamps in okl_max and okl_min | run (run K): input 0.83, core 582, V-to-I 20, comparator 55, bias 89 uA idle at tt; loser clamps in place |
-| DR10 | held-code drift margin | `threshold` at every corner | held_code_threshold met at every corner with the extracted core (run K) |
+| DR8 | rate budget, hand-over | `core` bench: core_bw_max_ghz, core_bw_min_ghz, handover_ps, rect_ratio_200, rect_ratio_60; `rate` bench | project rows on the core bench (run M); unmet with the extracted core, pending with rate_1g25 |
+| DR9 | loser recovery and current split | `supply` bench prints each block's share; loser clamps in okl_max and okl_min | run (run M): input 0.83, core 582, V-to-I 20, comparator 55, bias 89 uA idle at tt; loser clamps in place |
+| DR10 | held-code drift margin | `threshold` at every corner | held_code_threshold met at every corner with the extracted core (run M) |
 | DR11 | CI time | `make test` prints each bench's wall time (tools/walltimes.py) | printed by make test |
 
 ## Repository
@@ -239,7 +247,7 @@ status in doc/design_review.rst.
 - design/: the circuits. benches/: ngspice decks. okalinksense/: measurements, the trim
   search and its command (trim.py, tester.py), the model (model.py) and its block
   characterisation (characterise.py), and the command benches
-  (`python3 -m okalinksense.bench threshold|threshold_halved|static|static_halved|rate|wake|quiet|release|model`).
+  (`python3 -m okalinksense.bench threshold|threshold_halved|static|static_halved|held|rate|wake|quiet|release|model`).
 - tools/: bench wall times, the stability bench's probed copies (generated into
   benches/stability_cells.spice) and the datasheet's plots.
 - tests/: pytest tests of every measurement and of the trim; tests/cases/: inputs written by

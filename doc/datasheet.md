@@ -4,12 +4,12 @@
 
 okalinksense is a signal-detect (loss-of-signal) macro for the receive lane of a 1.25 Gb/s
 optical link. It taps the limiting amplifier's differential output and asserts SD when the
-amplitude exceeds a trimmed 60 mVppd, with about 2 dB of static hysteresis (about 3.4 dB on the
-threshold ramp). The input is AC-coupled
+amplitude exceeds a trimmed 60 mVppd, with 1.9 to 3.0 dB of static hysteresis (about 4.3 dB on
+the threshold ramp at tt). The input is AC-coupled
 and re-biased to about VDD/4. A near-zero-offset max-min rectifier (PMOS level shifters into
 shunt-feedback NMOS followers) gives the rectified amplitude, a degenerated V-to-I stage feeds
 two RC averagers, and a continuous-time comparator whose cross-coupled loads give a static
-window of about 4 mV makes SD. A bias
+window of about 5.5 mV makes SD. A bias
 cell with power-down mirrors the 10 uA reference and holds a binary 5-bit threshold DAC.
 
 The rectifier core is drawn and its extracted netlist is used in every figure below unless a
@@ -55,7 +55,7 @@ depend on it are open (see the README and signoff/pending).
 
 ## Electrical characteristics
 
-All figures are from run K, `.ci/run` on a clean clone of commit 9586e28 (CI's fixed
+All figures are from run M, `.ci/run` on a clean clone of commit 7b5f50b (CI's fixed
 corners and seeds). Corners: tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.62 V, resistors and
 capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Min and max are over the three corners
 unless the conditions say seeds; typ is tt. Source: X is the extracted core with the other
@@ -63,21 +63,24 @@ blocks as schematics, S is a schematic block alone, M is the model fitted in the
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| assert threshold, trimmed | 27 C, 1.8 V, 20 mismatch seeds, 100 Mb/s | 58.2 | | 61.5 | mVppd | X |
-| assert threshold, trimmed, static | 20 seeds, static ramp | 54.0 | | 58.1 | mVppd | X |
-| trim code | 20 seeds (nominal part 13) | 5 | | 25 | | X |
-| untrimmed threshold | code 16, 20 seeds, sample sigma 14.9 mVppd | 38.4 | 63.6 (mean) | 99.9 | mVppd | X |
-| assert threshold, held code | code found at 27 C, 1.8 V on each process | 54.4 | 58.8 | 65.5 | mVppd | X |
-| deassert threshold, held code | | 38.0 | 39.6 | 45.2 | mVppd | X |
-| hysteresis, held code | | 3.11 | 3.44 | 3.44 | dB | X |
-| hysteresis, held code, static | static ramp | 1.86 | 2.05 | 2.05 | dB | X |
-| hysteresis, trimmed | 20 seeds | 2.94 | | 4.16 | dB | X |
-| hysteresis, trimmed, static | 20 seeds, static ramp | 1.59 | | 2.88 | dB | X |
-| thresholds moved by halving the static ramp | tt, assert and deassert | | -0.65, +0.80 | | % | X |
-| assert threshold at 1.25 Gb/s | ss_cold, held code | | 287.6 | | mVppd | X |
+| assert threshold, trimmed | 27 C, 1.8 V, 20 mismatch seeds, 100 Mb/s | 58.6 | | 61.1 | mVppd | X |
+| assert threshold, trimmed, static | 20 seeds, static ramp | 54.3 | | 57.3 | mVppd | X |
+| trim code | 20 seeds (nominal part 13) | 4 | | 24 | | X |
+| untrimmed threshold | code 16, 20 seeds, sample sigma 15.5 mVppd | 39.0 | 66.0 (mean) | 102.3 | mVppd | X |
+| assert threshold, held code | code found at 27 C, 1.8 V on each process | 56.0 | 61.0 | 65.2 | mVppd | X |
+| deassert threshold, held code | | 36.4 | 37.3 | 39.3 | mVppd | X |
+| assert threshold, held code, static | levels held 10 us | 51.1 | 56.3 | 60.6 | mVppd | X |
+| deassert threshold, held code, static | levels held 10 us | 41.2 | 41.9 | 43.9 | mVppd | X |
+| hysteresis, held code | | 3.75 | 4.28 | 4.39 | dB | X |
+| hysteresis, held code, static | levels held 10 us | 1.87 | 2.58 | 2.79 | dB | X |
+| hysteresis, held code, static, crossings | levels held 10 us; tt at -40 C 1.62 V and 85 C 1.98 V, ss at 85 C 1.62 V, ff at -40 C 1.98 V | 2.05 | | 3.05 | dB | X |
+| hysteresis, trimmed | 20 seeds | 3.59 | | 5.64 | dB | X |
+| hysteresis, trimmed, static | 20 seeds, static ramp | 2.22 | | 4.21 | dB | X |
+| thresholds moved by halving the static ramp | tt, assert and deassert, run L (8a8a721) | | -0.61, +0.84 | | % | X |
+| assert threshold at 1.25 Gb/s | ss_cold, held code | | 295.3 | | mVppd | X |
 | threshold at 1.25 Gb/s over 100 Mb/s | ss_cold | | 14.4 | | dB | X |
 | wake, 200 mVppd at 1.25 Gb/s | from PD falling | no assert | | | | X |
-| wake, 200 mVppd at 100 Mb/s | from PD falling, trimmed code | 219 | 226 | 254 | ns | X |
+| wake, 200 mVppd at 100 Mb/s | from PD falling, trimmed code | 220 | 228 | 257 | ns | X |
 | supply current, active | tt, larger of no signal and 400 mVppd at 1.25 Gb/s | | 774.2 | | uA | X |
 | supply current, power-down | tt | | 1.31 | | uA | X |
 | threshold DAC unit | IDAC a code | 35.7 | 37.0 | 38.1 | nA | M |
@@ -89,15 +92,15 @@ blocks as schematics, S is a schematic block alone, M is the model fitted in the
 | core rectification ratio | 60 mVppd, 1.25 Gb/s over 100 Mb/s | 0.027 | 0.041 | 0.041 | | X |
 | V-to-I gain | d(AVGP - AVGN)/d(OUTMAX - OUTMIN), DC | 0.750 | 0.879 | 0.998 | | S |
 | averager time constant | | 38.6 | 47.7 | 57.6 | ns | M |
-| comparator trips, 5 mV/us triangle | upper, lower | | +2.17, -5.19 | | mV | S (mean of 20 seeds) |
-| comparator trips, 0.25 mV/us triangle | upper, lower | | +0.41, -3.49 | | mV | S (mean of 20 seeds) |
-| comparator static window | 0.25 mV/us triangle, 20 seeds | 2.68 | 3.89 (mean) | 5.24 | mV | S |
-| comparator offset | sigma of the trip centre, 20 seeds | | 1.09 | | mV | S |
+| comparator trips, 5 mV/us triangle | upper, lower | | +2.98, -6.02 | | mV | S (mean of 20 seeds) |
+| comparator trips, 0.25 mV/us triangle | upper, lower | | +1.22, -4.30 | | mV | S (mean of 20 seeds) |
+| comparator static window | 0.25 mV/us triangle, 20 seeds | 4.00 | 5.52 (mean) | 7.08 | mV | S |
+| comparator offset | sigma of the trip centre, 20 seeds | | 1.08 | | mV | S |
 | comparator current | 20 seeds | 36 | 52 (mean) | 67 | uA | S |
 | phase margin, max circuit | tie and a 60 mV winner | 64.1 | 64.1 | 66.3 | deg | X (lumped) |
 | phase margin, min circuit | tie and a 60 mV winner | 62.0 | 70.2 | 77.9 | deg | X (lumped) |
 | noise at the comparator input | .noise estimate | 218.0 | 224.4 | 225.0 | uV rms | M |
-| model against transistors, assert | held code | 0.49 | 0.87 | 0.89 | % | M, X |
+| model against transistors, assert | held code | 0.40 | 0.40 | 0.87 | % | M, X |
 
 The core's dead-zone gain, rectification ratio and the 1.25 Gb/s rows miss their aims (see the
 README). "X (lumped)" means schematic copies of the core cells carrying each net's extracted
@@ -107,9 +110,11 @@ stability bench applies. The input range puts up to 200 mV on a winner, and with
 (failing), and the max circuit's comes close to it (loop broken at OUT by double injection, a
 run outside the project's benches, not repeated here). Every loop is stable and settles. The
 rows without "static" read the thresholds on the threshold ramp (10 mVppd/us at 60 mVppd
-through the thresholds), on which the comparator's delay adds 3 to 4 mVppd to the assert and
-takes about 4 mVppd from the deassert. The static ramp runs at a tenth of that rate, and
-halving it again moves each threshold by less than 1 %.
+through the thresholds), on which the comparator's delay adds about 5 mVppd to the assert and
+takes about 5 mVppd from the deassert. The static rows at the held code apply each level for
+10 us and bracket each threshold to 0.25 mVppd. The static rows over the seeds read a ramp at a
+tenth of the threshold ramp's rate, and halving it again moves each threshold by less than
+1 %.
 
 ## Power-down and release
 
@@ -126,8 +131,8 @@ the averagers have charged.
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | comparator preset lets go | after PD falls, no signal | 95 | 111 | 141 | ns | X |
-| V(AVGN) - V(AVGP), least after the preset lets go | trimmed code, no signal, every release | 13.7 | 15.3 | 16.4 | mV | X |
-| V(AVGN) - V(AVGP), settled | 1 us after the release | 14.0 | 15.5 | 16.4 | mV | X |
+| V(AVGN) - V(AVGP), least after the preset lets go | trimmed code, no signal, every release | 12.8 | 15.3 | 16.4 | mV | X |
+| V(AVGN) - V(AVGP), settled | 1 us after the release | 13.1 | 15.5 | 16.4 | mV | X |
 | SD after a release | no signal | | | 88 | uV | X |
 
 The releases are those of the release bench: from power-down at the operating point, and
@@ -150,7 +155,8 @@ ss_cold):
 ![threshold against data rate](datasheet_rate.png)
 
 Assert and deassert at the held code over the corners, and over the trimmed mismatch seeds at
-tt (transistors):
+tt (transistors; filled on the threshold ramp, open from held levels at the corners and from the
+static ramp over the seeds):
 
 ![assert and deassert](datasheet_corners.png)
 
@@ -186,9 +192,9 @@ code.
 The command ends with the code and the assert amplitude measured on a slow ramp at that code.
 Its default netlist uses the core's schematic; give the extracted core for the drawn one.
 
-At code 0 a nominal part asserts at about 9 mVppd at tt, 11 mVppd at ss_cold and 7 mVppd at
-ff_hot (model). The trim's reading 500 ns after the step lands the static assert a little
-below 60 mVppd, 54.0 to 58.1 mVppd over the 20 seeds.
+At code 0 a nominal part asserts at about 12.6 mVppd at tt, 13.4 mVppd at ss_cold and 11.6
+mVppd at ff_hot (model). The trim's reading 500 ns after the step lands the static assert a little
+below 60 mVppd, 54.3 to 57.3 mVppd over the 20 seeds.
 
 ## Layout
 

@@ -56,13 +56,15 @@ least V(AVGN) - V(AVGP) 8.06 to 17.23 mV and margins of 10.7 to 16.6 mV.
 ## Slow ramp rate halved (`make ramp-halving`)
 
 The threshold bench at tt, nominal devices, with the slow ramp at its normal rate (10 mVppd/us
-at 60 mVppd) and at half of it, on the design of commit 9586e28. Both trim to code 13. Normal
-rate: assert 58.78 mVppd, deassert 39.57 mVppd. Half rate: assert 56.88 mVppd (-3.2 %),
-deassert 41.43 mVppd (+4.7 %). The aim of a shift below 1 % is missed on this ramp: the
-comparator still adds 3 to 4 mVppd of delay to each threshold at that rate. The static bench
-reads the thresholds on a ramp at a tenth of the rate, where halving moves them by -0.65 and
-+0.80 % (CI run K, rows static_rate_assert and static_rate_deassert). On the design of commit
-7448353, before the comparator was made static, the same run gave -4.0 % and +5.5 %.
+at 60 mVppd) and at half of it, on the design of commit 8a8a721 (comparator ratio 1.5). Both
+trim to code 13. Normal rate: assert 61.02 mVppd, deassert 37.29 mVppd. Half rate: assert
+59.11 mVppd (-3.1 %), deassert 39.16 mVppd (+5.0 %). The aim of a shift below 1 % is missed on
+this ramp: the comparator adds about 5 mVppd of delay to each threshold at that rate. The
+static bench reads the thresholds on a ramp at a tenth of the rate, where halving moves them
+by -0.61 and +0.84 % (CI run L on 8a8a721, rows static_rate_assert and static_rate_deassert), and the held bench
+reads them from levels held 10 us. On the design of commit 9586e28 (ratio 1.35) the same run
+gave -3.2 % and +4.7 %, and on 7448353, before the comparator was made static, -4.0 % and
++5.5 %.
 
 ## Power-up (`make powerup`)
 
