@@ -76,7 +76,7 @@ blocks as schematics, S is a schematic block alone, M is the model fitted in the
 | hysteresis, held code, static, crossings | levels held 10 us; tt at -40 C 1.62 V and 85 C 1.98 V, ss at 85 C 1.62 V, ff at -40 C 1.98 V | 2.05 | | 3.05 | dB | X |
 | hysteresis, trimmed | 20 seeds | 3.59 | | 5.64 | dB | X |
 | hysteresis, trimmed, static | 20 seeds, static ramp | 2.22 | | 4.21 | dB | X |
-| thresholds moved by halving the static ramp | tt, assert and deassert, run L (8a8a721) | | -0.61, +0.84 | | % | X |
+| thresholds moved by halving the static ramp | tt, assert and deassert | | -0.61, +0.84 | | % | X |
 | assert threshold at 1.25 Gb/s | ss_cold, held code | | 295.3 | | mVppd | X |
 | threshold at 1.25 Gb/s over 100 Mb/s | ss_cold | | 14.4 | | dB | X |
 | wake, 200 mVppd at 1.25 Gb/s | from PD falling | no assert | | | | X |

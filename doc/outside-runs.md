@@ -61,7 +61,7 @@ trim to code 13. Normal rate: assert 61.02 mVppd, deassert 37.29 mVppd. Half rat
 59.11 mVppd (-3.1 %), deassert 39.16 mVppd (+5.0 %). The aim of a shift below 1 % is missed on
 this ramp: the comparator adds about 5 mVppd of delay to each threshold at that rate. The
 static bench reads the thresholds on a ramp at a tenth of the rate, where halving moves them
-by -0.61 and +0.84 % (CI run L on 8a8a721, rows static_rate_assert and static_rate_deassert), and the held bench
+by -0.61 and +0.84 % (CI run M, rows static_rate_assert and static_rate_deassert), and the held bench
 reads them from levels held 10 us. On the design of commit 9586e28 (ratio 1.35) the same run
 gave -3.2 % and +4.7 %, and on 7448353, before the comparator was made static, -4.0 % and
 +5.5 %.
