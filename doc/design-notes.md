@@ -620,7 +620,9 @@ the V-to-I's share but slow VBP's wake. A larger RL made no difference.
   run L, against 3.44, 3.11 and 3.23 in run K), above the project's 2.4 to 3.6 dB band, and
   3.59 to 5.64 dB over the 20 seeds, above its 4.5 dB (signoff/pending). The held-code assert
   on that ramp is 61.0, 56.0 and 65.2 mVppd (was 58.8, 54.4 and 65.5), and the wake with a
-  200 mVppd burst at 100 Mb/s 228, 257 and 220 ns (was 226, 254 and 219).
+  200 mVppd burst at 100 Mb/s 228, 257 and 220 ns (was 226, 254 and 219). CI's spec check
+  took 4365 s in run M (7b5f50b) against 2141 s in run K, with the held bench's seven runs
+  added and the static ramp's falling leg lengthened.
 
 ## Wake bench counted a glitch (okalinksense/measure.py)
 - Seen: CI run D (002ca74) printed wake assert_ns = 162.9 at ss_cold, but its waveform (plotted
